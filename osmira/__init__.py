@@ -1,0 +1,7 @@
+"""Security cells for IHP SG13G2."""
+
+from pathlib import Path
+
+PACKAGE = Path(__file__).resolve().parent
+ROOT = PACKAGE.parent
+CELLS = ["osm_pufsw_2"]

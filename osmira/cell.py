@@ -1,0 +1,65 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import lef, pcells, verilog
+from .circuits import pufsw as pufsw_circuit
+
+USAGE = "python -m osmira.cell NAME [--param value ...] --out DIR"
+
+
+def views(name, values, command):
+    """Build every view in memory; nothing is written here."""
+    layout, top, values = pcells.instantiate(name, values)
+    challenge = values["challenge_pin"]
+    circuit = pufsw_circuit.osm_pufsw_2(challenge=challenge)
+    directions = {pin: "INPUT" for pin in pufsw_circuit.ports(challenge) if pin in
+                  ("A", "B", challenge, challenge + "_N")}
+    directions.update({pin: "OUTPUT" for pin in pufsw_circuit.OUTPUTS})
+    return layout, {
+        f"lef/{name}.lef": lef.cell_lef(layout, top, "osm_dh", directions, command),
+        "lef/osmira_sites.lef": lef.sites(command),
+        f"cells/{name}.spice": circuit.spice(command),
+        f"verilog/{name}.v": verilog.pufsw_model(name, challenge, command),
+    }
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python -m osmira.cell", usage=USAGE)
+    parser.add_argument("name")
+    parser.add_argument("--out", required=True)
+    known, rest = parser.parse_known_args(argv)
+    parameters = {}
+    while rest:
+        flag = rest.pop(0)
+        if not flag.startswith("--") or not rest or rest[0].startswith("--"):
+            parser.error(f"parameters come as --name value pairs, not {flag!r}")
+        parameters[flag[2:].replace("-", "_")] = rest.pop(0)
+    return known, parameters
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args, parameters = parse(argv)
+    command = "python -m osmira.cell " + args.name + "".join(
+        f" --{k.replace('_', '-')} {v}" for k, v in parameters.items())
+    try:
+        layout, texts = views(args.name, parameters, command)
+    except (pcells.ParameterError, lef.LefError) as err:
+        print(f"osmira.cell: {err}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    gds = out / "gds" / f"{args.name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    for path, text in texts.items():
+        target = out / path
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+    print(f"{args.name}: {gds} and {len(texts)} views in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

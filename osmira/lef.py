@@ -1,0 +1,169 @@
+import klayout.db as db
+
+from .rules import load
+
+METALS = ["Metal1", "Metal2", "Metal3"]
+CUTS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")]
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+def um(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def _region(layout, cell, rules, name):
+    number, datatype = rules.layers[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def nets(layout, cell, rules=None):
+    """Metal shapes of each labelled net: {name: {layer: Region}}, plus unnamed pieces."""
+    rules = rules or load()
+    regions = {name: _region(layout, cell, rules, name) for name in METALS}
+    cuts = {cut: _region(layout, cell, rules, cut) for _, cut, _ in CUTS}
+
+    # PIECES: every merged metal polygon, joined through the cuts
+    pieces = []
+    for layer in METALS:
+        for polygon in regions[layer].each():
+            pieces.append((layer, polygon))
+    parent = list(range(len(pieces)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for lower, cut, upper in CUTS:
+        for via in cuts[cut].each():
+            ends = [i for i, (layer, p) in enumerate(pieces)
+                    if layer in (lower, upper) and db.Region(p).interacting(db.Region(via)).count()]
+            layers = {pieces[i][0] for i in ends}
+            if layers != {lower, upper}:
+                raise LefError(f"{cut} at {via.bbox()} does not join {lower} to {upper}")
+            for i in ends[1:]:
+                parent[find(i)] = find(ends[0])
+
+    # LABELS on Metal1 text name their piece
+    number, datatype = rules.layers["Metal1_text"]
+    index = layout.find_layer(number, datatype)
+    named = {}
+    if index is not None:
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            point = db.Point(text.x, text.y)
+            hits = [i for i, (layer, p) in enumerate(pieces)
+                    if layer == "Metal1" and p.inside(point) or layer == "Metal1" and p.bbox().contains(point) and p.inside(point)]
+            if not hits:
+                raise LefError(f"label {text.string} at {um(text.x)} {um(text.y)} is on no Metal1")
+            root = find(hits[0])
+            if root in named and named[root] != text.string:
+                raise LefError(f"labels {named[root]} and {text.string} are on one net")
+            named[root] = text.string
+
+    groups = {}
+    for i, (layer, polygon) in enumerate(pieces):
+        root = find(i)
+        key = named.get(root, f"_net{root}")
+        groups.setdefault(key, {}).setdefault(layer, db.Region()).insert(polygon)
+    return groups
+
+
+def rectangles(region):
+    for polygon in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = polygon.bbox()
+        if polygon.area() != box.area():
+            raise LefError(f"shape at {box} is not Manhattan")
+        yield box
+
+
+def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
+    """LEF MACRO text of a drawn cell; directions maps each pin to INPUT or OUTPUT."""
+    rules = rules or load()
+    outline = _region(layout, cell, rules, "prBoundary").bbox()
+    if outline.empty() or outline.left != 0 or outline.bottom != 0:
+        raise LefError(f"{cell.name}: prBoundary must start at the origin, found {outline}")
+    groups = nets(layout, cell, rules)
+    missing = [pin for pin in list(directions) + list(POWER) if pin not in groups]
+    if missing:
+        raise LefError(f"{cell.name}: no metal labelled {', '.join(missing)}")
+
+    lines = [
+        f"MACRO {cell.name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {um(outline.width())} BY {um(outline.height())} ;",
+        f"  SYMMETRY {symmetry} ;",
+        f"  SITE {site} ;",
+    ]
+    for pin in list(directions) + list(POWER):
+        lines += [f"  PIN {pin}"]
+        if pin in POWER:
+            lines += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines += [f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;"]
+        lines += ["    PORT"]
+        for layer in METALS:
+            if layer in groups[pin]:
+                lines.append(f"      LAYER {layer} ;")
+                for box in rectangles(groups[pin][layer]):
+                    lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        lines += ["    END", f"  END {pin}"]
+
+    obstruction = {layer: db.Region() for layer in METALS}
+    for name, shapes in groups.items():
+        if name in directions or name in POWER:
+            continue
+        for layer, region in shapes.items():
+            obstruction[layer] += region
+    if any(not r.is_empty() for r in obstruction.values()):
+        lines.append("  OBS")
+        for layer in METALS:
+            if obstruction[layer].is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for box in rectangles(obstruction[layer]):
+                lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        lines.append("  END")
+    lines.append(f"END {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def header(command):
+    return "\n".join([
+        f"# Generated by {command}; do not edit.",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+    ])
+
+
+def sites(command, rules=None):
+    rules = rules or load()
+    text = header(command)
+    for name, site in rules.site.items():
+        if name == "CoreSite":
+            continue                  # the kit's own LEF defines it
+        text += "\n".join([
+            f"SITE {name}",
+            "  CLASS CORE ;",
+            f"  SYMMETRY {site['symmetry']} ;",
+            f"  SIZE {site['width']:.2f} BY {site['height']:.2f} ;",
+            f"END {name}",
+            "",
+        ])
+    return text + "END LIBRARY\n"
+
+
+def cell_lef(layout, cell, site, directions, command, rules=None):
+    return header(command) + "\n" + macro(layout, cell, site, directions, rules) + "\nEND LIBRARY\n"

@@ -1,0 +1,86 @@
+import re
+
+import klayout.db as db
+
+from ..rules import load
+from . import pufsw
+
+PIN_NAME = re.compile(r"^[A-Z][A-Z0-9]*$")
+TAKEN = {"A", "B", "Y_A", "Y_B", "VDD", "VSS", "N_A", "N_B"}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def challenge_pin(value):
+    if not isinstance(value, str) or not PIN_NAME.match(value) or value in TAKEN or value + "_N" in TAKEN:
+        raise ParameterError(f"challenge_pin {value!r} is not a free pin name (capitals and digits)")
+    return value
+
+
+class PufSwitch2(db.PCellDeclarationHelper):
+    """Double-height dual-rail SRCMOS PUF switch stage."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("challenge_pin", self.TypeString, "Challenge pin (its complement adds _N)", default="C")
+
+    def display_text_impl(self):
+        return f"osm_pufsw_2({self.challenge_pin})"
+
+    def produce_impl(self):
+        pufsw.draw(self.layout, self.cell, load(), challenge=challenge_pin(self.challenge_pin))
+
+
+# name: (PCell class, parameter checks)
+CELLS = {
+    "osm_pufsw_2": (PufSwitch2, {"challenge_pin": challenge_pin}),
+}
+
+
+class Library(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "osmira security cells for IHP SG13G2"
+        for name, (declaration, _) in CELLS.items():
+            self.layout().register_pcell(name, declaration())
+        self.register("osmira")
+
+
+_library = None
+
+
+def library():
+    global _library
+    if _library is None:
+        _library = Library()
+    return _library
+
+
+def check_parameters(name, parameters):
+    """Validate string parameters of a cell; return them with defaults filled in."""
+    if name not in CELLS:
+        raise ParameterError(f"unknown cell {name!r}; cells: {', '.join(CELLS)}")
+    declaration, checks = CELLS[name]
+    known = {p.name: p.default for p in declaration().get_parameters()}
+    values = dict(known)
+    for key, value in parameters.items():
+        if key not in known:
+            raise ParameterError(f"{name} has no parameter {key!r}; parameters: {', '.join(known)}")
+        values[key] = checks[key](value)
+    return values
+
+
+def instantiate(name, parameters):
+    """A flat layout holding one top cell `name` drawn by the PCell."""
+    values = check_parameters(name, parameters)
+    lib = library()
+    variant = lib.layout().create_cell(name, values)
+    if variant is None:
+        raise ParameterError(f"the PCell {name} gave no cell")
+    layout = db.Layout()
+    layout.dbu = lib.layout().dbu
+    top = layout.create_cell(name)
+    top.copy_tree(variant)
+    return layout, top, values
