@@ -1,18 +1,38 @@
-PYTHON ?= python3
+PYTHON ?= .venv/bin/python
 CELLS = osm_pufsw_2
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:
-.PHONY: all test unit cells views signoff pending
+.PHONY: all test install unit cells views signoff area pending
 
-all: cells signoff
+# each step prints its wall time for CI
+step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) || exit 1; \
+	echo "step $(1) $$(( $$(date +%s) - start )) s"
 
-test: unit cells signoff
+all:
+	$(call step,install)
+	$(call step,cells)
+	$(call step,signoff)
+	$(call step,area)
 
-unit:
+test:
+	$(call step,install)
+	$(call step,unit)
+	$(call step,cells)
+	$(call step,signoff)
+	$(call step,area)
+
+install: $(PYTHON)
+
+.venv/bin/python: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-cells:
+cells: $(PYTHON)
 	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.cell $$cell --out build/; done
 
 # COMMITTED VIEWS
@@ -27,9 +47,12 @@ views: cells
 # SIGN-OFF
 signoff:
 	mkdir -p build
-	signoff run signoff/osmira.toml 2>&1 | tee build/signoff.out
-	@echo; tail -n 1 build/signoff.out
-	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	signoff run signoff/osmira.toml > build/signoff.out 2>&1 || true
+	@cat build/signoff.out
+	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+area: $(PYTHON)
+	$(PYTHON) -m osmira.area
 
 pending:
-	@cat signoff/pending 2>/dev/null || echo "signoff/pending: no open items"
+	@cat signoff/pending

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import shutil
@@ -19,6 +18,7 @@ DECKS = {2: BENCHES / "stage_hold.sp", 3: BENCHES / "stage_hold3.sp"}
 HEIGHT_NAMES = {2: "two-high", 3: "three-high"}
 FIGURES = ("node_fraction", "out_volts", "pre_microamps")
 CURRENT_CORNER = ("tt", 25, 1.20)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 # DECK PARAMETERS AND STAGE FIELDS
 WIDTH_PARAMS = {
@@ -96,17 +96,20 @@ def configure(height, process, temp, vdd, widths=None):
 def parse(output, label):
     figures = {}
     for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, flags=re.MULTILINE)
+        found = re.findall(rf"^{name}[ \t]*=[ \t]*(\S*)[ \t]*$", output, flags=re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"{label}: {name} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        if not NUMBER.fullmatch(found[0]):
             raise BenchError(f"{label}: {name} = {found[0]!r} is not a number")
-        figures[name] = value
+        figures[name] = float(found[0])
     return figures
+
+
+def read_output(returncode, stdout, stderr, label):
+    if returncode != 0:
+        tail = "\n".join((stdout + stderr).splitlines()[-10:])
+        raise BenchError(f"{label}: ngspice exit {returncode}\n{tail}")
+    return parse(stdout, label)
 
 
 def run(height, process, temp, vdd, widths=None):
@@ -125,10 +128,7 @@ def run(height, process, temp, vdd, widths=None):
             text=True,
         )
 
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
-        raise BenchError(f"{label}: ngspice exit {result.returncode}\n{tail}")
-    return parse(result.stdout, label)
+    return read_output(result.returncode, result.stdout, result.stderr, label)
 
 
 def sweep(jobs):
@@ -146,16 +146,31 @@ def sweep(jobs):
     return results
 
 
-def main():
+def hold_results():
+    spiceinit()
+    for height in DECKS:
+        check_sizing(height)
     corners = sizing.hold_corners(sensor=True)
     jobs = [(height, *corner) for height in DECKS for corner in corners]
     jobs += [(height, *CURRENT_CORNER) for height in DECKS]
+    return corners, sweep(jobs)
 
+
+def worst_fraction(rows):
+    return max(rows, key=lambda row: row[0]["node_fraction"])
+
+
+def worst_droop(rows):
+    return max(rows, key=lambda row: row[1][2] - row[0]["out_volts"])
+
+
+def holds(figures, vdd):
+    return sizing.held_fraction_ok(figures["node_fraction"] * vdd, vdd)
+
+
+def main():
     try:
-        spiceinit()
-        for height in DECKS:
-            check_sizing(height)
-        results = sweep(jobs)
+        corners, results = hold_results()
     except BenchError as error:
         print(f"stage_hold: {error}", file=sys.stderr)
         return 1
@@ -175,15 +190,15 @@ def main():
     failed = False
     for height in DECKS:
         rows = [(results[(height, *corner)], corner) for corner in corners]
-        fraction, at_fraction = max(rows, key=lambda row: row[0]["node_fraction"])
-        out, at_out = max(rows, key=lambda row: row[1][2] - row[0]["out_volts"])
+        fraction, at_fraction = worst_fraction(rows)
+        out, at_out = worst_droop(rows)
         droop = (at_out[2] - out["out_volts"]) * 1000
         print(f"{HEIGHT_NAMES[height]}: worst node fraction {fraction['node_fraction']:.4f} "
               f"at {at_fraction[0]} {at_fraction[1]} C {at_fraction[2]:.2f} V, "
               f"worst out {out['out_volts']:.4f} V ({droop:.1f} mV below VDD) "
               f"at {at_out[0]} {at_out[1]} C {at_out[2]:.2f} V")
         for figures, (process, temp, vdd) in rows:
-            if not sizing.held_fraction_ok(figures["node_fraction"] * vdd, vdd):
+            if not holds(figures, vdd):
                 print(f"  FAIL {process} {temp} C {vdd:.2f} V above {sizing.HOLD_FRACTION} VDD")
                 failed = True
 

@@ -17,19 +17,21 @@ The Python package pulls in the `klayout` module from PyPI by itself.
 
 ## Running
 
-On a fresh machine the main job (cells, then sign-off) is set up and run with:
+On a fresh machine with the tools above, one command builds every cell and signs the library off:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make PYTHON=.venv/bin/python
+make
 ```
 
-The tests (unit tests, cells, then sign-off) are run with:
+and one command passes the tests (unit tests, cells, sign-off and the area table):
 
 ```
-make test PYTHON=.venv/bin/python
+make test
 ```
 
-`bash .ci/run` runs the same steps as CI does, and also installs the Debian packages and the venv.
+Both create the virtual environment .venv with the package and pytest on first use. Each step prints its wall time. `bash .ci/run` is what CI runs: it installs the Debian packages and then runs `make test`.
+
+`python -m osmira.area` prints each cell's area (its LEF size) beside the kit cells it replaces, against the specification's budget, with the sign-off run it was read beside.
 
 ## Sign-off
 
