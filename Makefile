@@ -22,17 +22,18 @@ test:
 	$(call step,signoff)
 	$(call step,area)
 
-install: $(PYTHON)
+# the venv is made only when PYTHON is left at its default
+install: $(filter .venv/bin/python,$(PYTHON))
 
 .venv/bin/python: pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e '.[test]'
 	touch $@
 
-unit: $(PYTHON)
+unit: install
 	$(PYTHON) -m pytest -q tests
 
-cells: $(PYTHON)
+cells: install
 	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.cell $$cell --out build/; done
 
 # COMMITTED VIEWS
@@ -51,7 +52,7 @@ signoff:
 	@cat build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-area: $(PYTHON)
+area: install
 	$(PYTHON) -m osmira.area
 
 pending:

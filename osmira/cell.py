@@ -25,16 +25,21 @@ def views(name, values, command):
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(prog="python -m osmira.cell", usage=USAGE)
+    parser = argparse.ArgumentParser(prog="python -m osmira.cell", usage=USAGE, allow_abbrev=False)
     parser.add_argument("name")
     parser.add_argument("--out", required=True)
+    if not argv or argv[0].startswith("-"):
+        parser.error("the cell name comes first")
     known, rest = parser.parse_known_args(argv)
     parameters = {}
     while rest:
         flag = rest.pop(0)
         if not flag.startswith("--") or not rest or rest[0].startswith("--"):
             parser.error(f"parameters come as --name value pairs, not {flag!r}")
-        parameters[flag[2:].replace("-", "_")] = rest.pop(0)
+        key = flag[2:].replace("-", "_")
+        if key in parameters:
+            parser.error(f"{flag} is given twice")
+        parameters[key] = rest.pop(0)
     return known, parameters
 
 

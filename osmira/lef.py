@@ -45,7 +45,7 @@ def nets(layout, cell, rules=None):
     for lower, cut, upper in CUTS:
         for via in cuts[cut].each():
             ends = [i for i, (layer, p) in enumerate(pieces)
-                    if layer in (lower, upper) and db.Region(p).interacting(db.Region(via)).count()]
+                    if layer in (lower, upper) and (db.Region(p) & db.Region(via)).area() > 0]
             layers = {pieces[i][0] for i in ends}
             if layers != {lower, upper}:
                 raise LefError(f"{cut} at {via.bbox()} does not join {lower} to {upper}")
@@ -60,8 +60,7 @@ def nets(layout, cell, rules=None):
         for shape in cell.shapes(index).each(db.Shapes.STexts):
             text = shape.text
             point = db.Point(text.x, text.y)
-            hits = [i for i, (layer, p) in enumerate(pieces)
-                    if layer == "Metal1" and p.inside(point) or layer == "Metal1" and p.bbox().contains(point) and p.inside(point)]
+            hits = [i for i, (layer, p) in enumerate(pieces) if layer == "Metal1" and p.inside(point)]
             if not hits:
                 raise LefError(f"label {text.string} at {um(text.x)} {um(text.y)} is on no Metal1")
             root = find(hits[0])

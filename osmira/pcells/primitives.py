@@ -131,6 +131,26 @@ def device_row(canvas, edge, up, gates, ends, contacts, steps=None):
         canvas.cont(x, y)
 
 
+def tie_gate(canvas, gate, rail_x, y):
+    """Tie a dummy gate to the rail stub at rail_x through a poly pad at height y.
+
+    The pad runs sideways from the gate to a contact on the stub, so the
+    caller extends that stub up (NMOS) or down (PMOS) to y.
+    """
+    pad = canvas.drc["cnt_size"] / 2 + canvas.drc["cnt_gat_enc"]
+    left = min(gate.left, rail_x - pad)
+    right = max(gate.right, rail_x + pad)
+    canvas.rect("GatPoly", left, y - pad, right, y + pad)
+    canvas.cont(rail_x, y)
+
+
+def pin(canvas, name, x, y, layer="Metal1"):
+    """Label a port on the metal under (x, y) in the top cell."""
+    half = canvas.drc["cnt_size"] / 2
+    canvas.rect(f"{layer}_pin", x - half, y - half, x + half, y + half)
+    canvas.label(f"{layer}_text", name, x, y)
+
+
 def rails_and_ties(canvas, width, rows):
     """Metal1 rails on every row boundary with substrate and well ties under them.
 

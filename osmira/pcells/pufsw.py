@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import sizing
-from .primitives import Canvas, Gate, boundary, device_row, merge, nm, rails_and_ties, wells
+from .primitives import Canvas, Gate, boundary, device_row, merge, nm, pin, rails_and_ties, tie_gate, wells
 
 # FLOORPLAN
 # Lower half, rail A, in um from the cell origin. The upper half is the same
@@ -116,18 +116,15 @@ def half(canvas: Canvas, stage: sizing.Stage):
     rect("GatPoly", G_KEEP, Y_PRE, G_KEEP + stage.keeper_length, PMOS_EDGE - stage.keeper)
 
     # DUMMY GATE TIES
-    y_tie_n = NMOS_EDGE + stage.feedback_n + 0.14 + 0.08
-    rect("GatPoly", ACT_L, y_tie_n - pad, G_DUMMY_L + 0.13, y_tie_n + pad)
-    canvas.cont(X_RAIL_L, y_tie_n)
-    y_tie_nr = NMOS_EDGE + stage.drive_n + 0.14 + 0.08
-    rect("GatPoly", mirror(G_DUMMY_L), y_tie_nr - pad, ACT_R, y_tie_nr + pad)
-    canvas.cont(X_RAIL_R, y_tie_nr)
-    y_tie_p = PMOS_EDGE - stage.feedback_p - 0.14 - 0.08
-    rect("GatPoly", ACT_L, y_tie_p - pad, G_DUMMY_L + 0.13, y_tie_p + pad)
-    canvas.cont(X_RAIL_L, y_tie_p)
-    y_tie_pr = PMOS_EDGE - stage.drive_p - 0.14 - 0.08
-    rect("GatPoly", mirror(G_DUMMY_L), y_tie_pr - pad, ACT_R, y_tie_pr + pad)
-    canvas.cont(X_RAIL_R, y_tie_pr)
+    gap = drc["cnt_gat_to_act"] + drc["cnt_size"] / 2
+    y_tie_n = NMOS_EDGE + stage.feedback_n + gap
+    y_tie_nr = NMOS_EDGE + stage.drive_n + gap
+    y_tie_p = PMOS_EDGE - stage.feedback_p - gap
+    y_tie_pr = PMOS_EDGE - stage.drive_p - gap
+    tie_gate(canvas, nmos[0], X_RAIL_L, y_tie_n)
+    tie_gate(canvas, nmos[-1], X_RAIL_R, y_tie_nr)
+    tie_gate(canvas, pmos[0], X_RAIL_L, y_tie_p)
+    tie_gate(canvas, pmos[-1], X_RAIL_R, y_tie_pr)
 
     # METAL1: RAIL STUBS
     c = drc["cnt_size"] / 2
@@ -215,17 +212,17 @@ def draw(layout, cell, rules, stage=None, challenge="C"):
 
     merge(layout, cell)
 
-    # LABELS
-    labels = [
+    # PORTS AND PROBES
+    ports = [
         (lower, "A", "straight"), (lower, "B", "crossed"),
         (lower, complement, "near_chal"), (lower, challenge, "far_chal"),
         (lower, "Y_A", "out"), (upper, "Y_B", "out"),
-        (lower, "N_A", "node"), (upper, "N_B", "node"),
     ]
-    for frame, name, spot in labels:
-        x, y = spots(stage)[spot]
-        frame.label("Metal1_text", name, x, y)
-    canvas.label("Metal1_text", "VDD", 0.6, height)
-    canvas.label("Metal1_text", "VSS", 0.6, 0.0)
-    canvas.label("Metal1_text", "VSS", 0.6, 2 * height)
+    for frame, name, spot in ports:
+        pin(frame, name, *spots(stage)[spot])
+    for frame, name in ((lower, "N_A"), (upper, "N_B")):
+        frame.label("Metal1_text", name, *spots(stage)["node"])
+    pin(canvas, "VDD", 0.6, height)
+    pin(canvas, "VSS", 0.6, 0.0)
+    pin(canvas, "VSS", 0.6, 2 * height)
     return WIDTH, 2 * height

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF and extraction, but there is no Liberty, no bench in signoff and no other cell, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
+
+First review
+------------
+
+Severity is as the first review rated it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - One Wpd/Wprecharge for every cell. A three-high tree (1.0 um, 0.6 um precharge) held its node at 0.57 VDD at sf, 125 C, 1.08 V, and the two-high reference was only 15 mV inside 0.3 VDD.
+     - high
+     - Tree widened by n/2 for an n-high tree. Hold bound at five process corners, -40 and 125 C, and 0.99 V for sensor cells. Tree 0.90 um, precharge 0.50 um (see the note Sizing of an SRCMOS rail). XOR3 area budget re-derived at 34.47 um2.
+     - tests/test_sizing.py: ``test_tree_widened_by_half_the_height``, ``test_hold_corners``, ``test_hold_corners_sensor``, ``test_held_fraction``. Run ``python3 benches/stage_hold.py`` (schematic, worst 0.2744 VDD two-high, 0.2417 VDD three-high), held in tests/test_stage_hold.py: ``test_bench_holds_every_corner``. Pending: ``osmira:spec:hold_ratio`` (extracted), ``osmira:spec:area_xor3sr_1``.
+   * - 2
+     - PUF stages joined by routed nets. At about 0.17 fF/um and 3 ps/fF, 2 um of route difference uses a stage's whole 1 ps, so responses follow the router and repeat from die to die.
+     - high
+     - Eight stages and the arbiter abut in the slice osm_puf8, with drawn, mirrored wires of equal length, placed as one instance.
+     - Pending: ``todo:block:osm_puf8``, ``osmira:spec:puf_chain`` (on the slice's extraction).
+   * - 3
+     - Offsets as large as the random signal. 1 ps a stage and 1 ps at the arbiter give 9 ps against about 4.4 ps of mismatch sigma over eight stages, so most chips answer alike. arb_race at 5 ps skew tested outside the band of most real races.
+     - high
+     - pufsw_balance at most 0.1 ps, puf_chain 0.5 ps, arb_offset within 0.3 ps, arb_race at 0.5 ps skew, stretch row puf_chain_spread of at least 3 ps over 30 mismatch samples.
+     - Pending: ``osmira:spec:pufsw_balance``, ``osmira:spec:puf_chain``, ``osmira:spec:arb_offset``, ``osmira:spec:arb_race``, ``osmira:spec:arb_race_count``, ``todo:bench:puf_chain_spread``.
+   * - 4
+     - xor3_keeper_cut could not fail xor3_hold. In idle both keepers are off with or without the cut, a held wave glitched Y_T by at most 121 mV, and a floating cut gate stops ngspice, which is no catch.
+     - high
+     - Cut gate tied to VDD in schematic and layout. xor3_hold runs wave, spacer, wave, so the non-firing node shares charge with discharged tree nodes. Precharge nodes labelled in the top cell.
+     - Pending: ``todo:cell:osm_xor3sr_1``, ``osmira:spec:xor3_hold``, ``todo:fault:xor3_keeper_cut``.
+   * - 5
+     - Sensor period matched to the set wave alone. A six-stage chain set in 785 ps and reset in 600 ps at 1.08 V, so the multiplier missed its period at nominal supply with the sensor silent, and every other launch went unchecked.
+     - high
+     - Period is set plus reset plus settling. The chain is launched by the multiplier's request, one osm_tflag_1 checks every set wave at capture and a second flags an unfinished reset at the next launch.
+     - Pending: ``todo:cell:osm_tdly_1``, ``todo:cell:osm_tflag_1``, ``osmira:spec:sensor_silent``, ``osmira:spec:sensor_fires``, ``osmira:spec:sensor_track``.
+   * - 6
+     - About 1.9 mA held at the decision drops about 6 mV a rail on Metal1 followpins with straps 75.6 um apart, 12 mV across the supply against a 10 mV sensor lead. The PUF middle rail carries 2.2 to 3.8 mA/um against 1 mA/um.
+     - medium
+     - tdly chain in the XOR3 tree's rows, straps over SRCMOS rows, PUF evaluated at low duty, average rail current in the datasheets, block IR check at held currents counted inside the lead.
+     - Pending: ``todo:block:demo``, ``todo:block:demo_ir``, ``osmira:routed``.
+   * - 7
+     - Energy with only idle leakage subtracted. A held rail's 144 uW adds about 72 fJ to 10 to 15 fJ of switching energy, so signoff's energy comparison (factor 1.35) fails on every SRCMOS input.
+     - medium
+     - Energy as signoff defines it, less each end state's standing current. Held current is state-dependent leakage. One osm_pufsw_2 pin compared with signoff's figure.
+     - Characterisation (issue 3). Pending: ``todo:char:osm_pufsw_2``, ``todo:char:energy_compare``, ``osmira:arcs:osm_pufsw_2/*``.
+   * - 8
+     - osm_ro_1 oscillates with EN high, so the logic check never sees Y settle and fails at typ and slow.
+     - medium
+     - ``bench`` and ``reason`` in the configuration, ro_freq in place of logic and arcs, Liberty with pins and capacitance only.
+     - Pending: ``todo:cell:osm_ro_1``, ``todo:bench:ro_freq``.
+   * - 9
+     - Characterisation over the CI budget. About 2,400 delay and 8,000 bisection transients at 0.15 to 1.1 s each take 13 to 95 min on 2 cores, against 15 min planned.
+     - medium
+     - 3 by 3 constraint tables, time step set against the 2 ps tolerance, step times printed by CI, budget re-derived after the first landing. The fixed six-step bisection gives way to the window search of the second review's case 5.
+     - Characterisation (issue 3). ``make test`` prints ``step NAME SECONDS s`` for install, unit, cells, signoff and area, and .ci/run adds apt and total. Pending: ``todo:char:osm_pufsw_2``.
+
+Second review
+-------------
+
+The second review's cases were found by reading the plan, and none is rated. Each concerns a part not built yet (wave latch, XOR3, sensor, entropy source, constraint search), so nothing was simulated. Every case describes a real gap in the plan as written, and the rule it asks for is written into the pending row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - osm_wlatch_1 idles with R low and D high. Both nodes are high, so both cross-coupled keepers and both precharges are off, and Y_T's node floats over one off NMOS. At 125 C and fast NMOS, about 1 nA of leakage takes it to half VDD in about 3 us and sends a false wave into the XOR3 tree.
+     - not rated
+     - Held. The plan's wave, spacer, wave bench for xor3_keeper_cut covers charge sharing over a short spacer in osm_xor3sr_1, but not the wave latch or long idle. Both cells get a weak keeper on each node gated by its own output, and a long-idle bench at ff and fs, 125 C, with D static and toggling.
+     - Pending: ``todo:cell:osm_wlatch_1``, ``todo:cell:osm_xor3sr_1``.
+   * - 2
+     - A supply dip while the operands settle lets a term reach D after R rises, so the wrong rail fires. The tdly chain is empty during the dip, both flags see good timing and ALARM stays 0. sensor_track copies only the path from wave latch to output.
+     - not rated
+     - Held. A third flag, an osm_tflag_1 clocked by the request, fed by a chain matched to the operand path and launched by the operand clock edge. sensor_track includes this path.
+     - Pending: ``todo:bench:sensor_operand_path``, ``osmira:spec:sensor_track``.
+   * - 3
+     - The 10 mV lead is about 4 ps of a path of about 250 ps, under two sigma of chain-to-path mismatch, before routed XOR3 nets and the rail difference taken from the same 10 mV. sensor_track on nominal cell netlists passes anyway.
+     - not rated
+     - Held. Lead measured on the routed block's extracted nets, and 10 mV must remain after three-sigma mismatch and the rail difference. Chain and request period lengthened to suit.
+     - Pending: ``osmira:spec:sensor_track``.
+   * - 4
+     - A ring of about 250 ps sampled on every block clock gains about 0.6% of a period of jitter a sample at 100 MHz and about 2% at 10 MHz, so each bit follows from the last phase and the frequency ratio. ro_freq checks only frequency and duty cycle.
+     - not rated
+     - Held. One bit every N block clocks, N set so accumulated thermal jitter reaches half a ring period, checked by a transient-noise bench and stated in the datasheet.
+     - Pending: ``todo:bench:entropy_decimation``.
+   * - 5
+     - Six halvings to 0.5 ps span only 32 ps around the neighbour's result. If setup jumps from 40 ps to 120 ps between slew points, every trial fails and the search returns 56 ps, 64 ps optimistic, as if it had converged.
+     - not rated
+     - Held. Both ends of each window simulated first, the window widened until one end passes and the other fails, then bisected to 0.5 ps. The run fails if no window is found.
+     - Characterisation (issue 3). Pending: ``todo:char:constraint_window``.
+   * - 6
+     - The sensor rows read one alarm. A dead return-to-zero flag passes all three, because the set flag fires at 0.99 V, neither fires at 1.01 V, and the set lead is the one measured. A dip during the reset wave then goes unreported.
+     - not rated
+     - Held. Alarm 1 at 0.99 V only if both flags fire, 0 at 1.01 V only if neither does, and sensor_track reports the smaller of the set and reset leads.
+     - Pending: ``osmira:spec:sensor_fires``, ``osmira:spec:sensor_silent``, ``osmira:spec:sensor_track``.

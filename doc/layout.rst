@@ -1,0 +1,91 @@
+Layout
+======
+
+Every cell is drawn by its own PCell in ``osmira/pcells`` with ``klayout.db``, on
+the kit's layers, from the shared primitives in ``primitives.py``: device rows on
+shared diffusion, rails with their substrate and well ties, wells and implants,
+and the outline. The rail width, tie pitch, NWell and pSD edges, site sizes and
+layer numbers come from ``osmira/rules.toml``. ``tests/test_rules.py`` compares
+that table with the kit's LEF, GDS and layer table, so a value that drifts from
+the kit fails there. No kit cell or kit PCell is placed.
+
+osm_pufsw_2
+-----------
+
+The stage stands on the double-height site ``osm_dh`` (0.48 by 7.56 um) and is
+ten sites wide, 4.80 by 7.56 um (36.288 um2, two ``sg13g2_mux2_1`` take
+36.288 um2). The rails are VSS, VDD, VSS from the bottom. Rail A is drawn in the
+lower row. Rail B is the same drawing turned 180 degrees about the cell centre,
+with A and B exchanged. The two races are therefore point images of each other,
+and A and B each run straight up on Metal2 from one half to the other at
+x = 1.55 and 3.25 um.
+
+Each half has one NMOS row on its VSS rail and one PMOS row on the VDD rail:
+
+* NMOS: dummy, feedback inverter, the tree (data input at VSS, challenge at the
+  node, node contact in the middle, then the mirrored branch), output inverter,
+  dummy.
+* PMOS: dummy, feedback inverter, precharge, keeper (0.15/0.25 um), output
+  inverter, dummy.
+
+The end dummies have their gates tied to their own rail. The feedback and
+output inverters share their poly between the rows. The node, feedback and
+output nets rise from the NMOS row to the PMOS row as Metal1 lines at
+x = 0.83, 2.40 and 3.97 um, so the channel between the rows is cut in three.
+Two nets must cross a cut:
+
+* The feedback inverter's gate reaches the output line through a Metal2 strap
+  over the tree (the only Metal2 that is not a pin).
+* The output inverter's gate reaches the node line on Metal1 just above the
+  tree, below the data pads.
+
+The challenge pins cannot run straight through both halves, because in rail A
+the straight input pairs with C_N and in rail B with C, so with A and B aligned
+the challenge gates swap sides. C_N turns over the VDD rail on Metal2, and C
+jumps over it on a short Metal3 strap. Both are static during a race, and the
+crossing lies away from the racing nodes.
+
+The tree diffusion widens to 0.90 um at x = 1.43 and 3.37 um, clear of the
+feedback and drive gate pads, and the tie contacts sit at the centre of every
+site, so the cell abuts itself flipped. The precharge nodes N_A and N_B are
+labelled on their Metal1 lines in the top cell for benches.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layers
+     - function
+   * - A, B
+     - input
+     - Metal1 pads in both halves, Metal2
+     - data, the racing edges
+   * - C, C_N
+     - input
+     - Metal1 pads in both halves, Metal2, Metal3 (C)
+     - challenge and its complement
+   * - Y_A
+     - output
+     - Metal1 line in the lower half, Metal2 strap
+     - ``C ? B : A``
+   * - Y_B
+     - output
+     - Metal1 line in the upper half, Metal2 strap
+     - ``C ? A : B``
+   * - VDD
+     - power
+     - middle rail
+     -
+   * - VSS
+     - ground
+     - both outer rails, joined by the level above
+     -
+
+``python -m osmira.cell osm_pufsw_2 --challenge-pin NAME --out build/`` renames
+C and C_N to NAME and NAME_N in every view.
+
+The area sits 0.002 um2 under the binding budget of 36.29 um2. The stretch
+target of 29.03 um2 (eight sites) is missed: the routing channel between the
+rows already holds four Metal1 levels, and the end dummies take one contacted
+pitch at each end of both rows.

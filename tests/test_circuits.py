@@ -1,0 +1,156 @@
+import dataclasses
+import itertools
+
+import pytest
+
+from osmira import sizing
+from osmira.circuits import NMOS, PMOS
+from osmira.circuits.pufsw import osm_pufsw_2
+
+OTHER = {"A": "B", "B": "A"}
+SUPPLY = {NMOS: "VSS", PMOS: "VDD"}
+INPUTS = ("A", "B", "C", "C_N")
+PULLS = {
+    "A": lambda level: (level["C_N"] and level["A"]) or (level["C"] and level["B"]),
+    "B": lambda level: (level["C"] and level["A"]) or (level["C_N"] and level["B"]),
+}
+
+
+def rail(circuit, side):
+    return {device for device in circuit.devices if device.name.startswith(side + "_")}
+
+
+def exchanged(device):
+    """The device with A and B exchanged in its name and nets."""
+    def net(name):
+        if name in OTHER:
+            return OTHER[name]
+        stem, _, side = name.rpartition("_")
+        return f"{stem}_{OTHER[side]}" if stem and side in OTHER else name
+
+    return dataclasses.replace(device, name=OTHER[device.name[0]] + device.name[1:],
+                               drain=net(device.drain), gate=net(device.gate), source=net(device.source))
+
+
+def far_end(device, net):
+    return device.source if net == device.drain else device.drain
+
+
+def branches(circuit, side):
+    """Every NMOS channel path from the rail's node to VSS, listed from the node down."""
+    found = []
+
+    def walk(net, path, seen):
+        if net == "VSS":
+            found.append(path)
+            return
+        for device in circuit.devices:
+            if device.model == NMOS and device not in path and net in (device.drain, device.source):
+                end = far_end(device, net)
+                if end not in seen and end != "VDD":
+                    walk(end, path + [device], seen | {end})
+
+    walk(f"N_{side}", [], {f"N_{side}"})
+    return found
+
+
+def pulls_down(circuit, node, level):
+    level = {**level, "VSS": False, "VDD": True}
+    reached, frontier = {node}, [node]
+    while frontier:
+        net = frontier.pop()
+        if net in ("VSS", "VDD"):
+            continue
+        for device in circuit.devices:
+            if device.model == NMOS and level.get(device.gate) and net in (device.drain, device.source):
+                end = far_end(device, net)
+                if end not in reached:
+                    reached.add(end)
+                    frontier.append(end)
+    return "VSS" in reached
+
+
+def mismatches(circuit, side):
+    wrong = []
+    for values in itertools.product((False, True), repeat=len(INPUTS)):
+        level = dict(zip(INPUTS, values))
+        if pulls_down(circuit, f"N_{side}", level) != PULLS[side](level):
+            wrong.append(level)
+    return wrong
+
+
+def asymmetric():
+    """Rail A with C and C_N exchanged in its tree."""
+    circuit = osm_pufsw_2()
+    flip = {"C": "C_N", "C_N": "C"}
+    circuit.devices = [dataclasses.replace(device, gate=flip[device.gate])
+                       if device.name.startswith("A_") and device.gate in flip else device
+                       for device in circuit.devices]
+    return circuit
+
+
+# SYMMETRY
+def test_rails_are_mirror_images():
+    circuit = osm_pufsw_2()
+    assert rail(circuit, "A") | rail(circuit, "B") == set(circuit.devices)
+    assert {exchanged(device) for device in rail(circuit, "A")} == rail(circuit, "B")
+
+
+# TREE
+@pytest.mark.parametrize("side", OTHER)
+def test_tree_is_balanced(side):
+    paths = branches(osm_pufsw_2(), side)
+    assert [len(path) for path in paths] == [2, 2]
+    for top, foot in paths:
+        assert foot.source == "VSS" and foot.gate in ("A", "B")
+        assert f"N_{side}" in (top.drain, top.source) and top.gate in ("C", "C_N")
+    assert {path[1].gate for path in paths} == {"A", "B"}
+    assert {path[0].gate for path in paths} == {"C", "C_N"}
+
+
+@pytest.mark.parametrize("side", OTHER)
+def test_tree_width(side):
+    widths = {device.width for path in branches(osm_pufsw_2(), side) for device in path}
+    assert widths == {sizing.tree_width(2)}
+
+
+@pytest.mark.parametrize("side", OTHER)
+def test_tree_function(side):
+    assert mismatches(osm_pufsw_2(), side) == []
+
+
+def test_asymmetric_tree_caught():
+    circuit = asymmetric()
+    assert [len(path) for path in branches(circuit, "A")] == [2, 2]
+    assert mismatches(circuit, "A")
+    assert mismatches(circuit, "B") == []
+
+
+# KEEPER AND DUMMIES
+@pytest.mark.parametrize("side", OTHER)
+def test_keeper_held_by_own_output(side):
+    node = f"N_{side}"
+    pull_ups = [device for device in osm_pufsw_2().devices
+                if device.model == PMOS and {device.drain, device.source} == {node, "VDD"}]
+    assert {device.gate for device in pull_ups} == {f"F_{side}", f"Y_{side}"}
+
+
+@pytest.mark.parametrize("side", OTHER)
+@pytest.mark.parametrize("model", SUPPLY)
+def test_row_end_dummies(side, model):
+    devices = [device for device in rail(osm_pufsw_2(), side) if device.model == model]
+    dummies = [device for device in devices if device.gate == SUPPLY[model]]
+    assert {device.drain for device in dummies} == {f"F_{side}", f"Y_{side}"}
+    assert len(dummies) == 2
+    for dummy in dummies:
+        assert dummy.source == SUPPLY[model]
+        assert any(device.drain == dummy.drain and device.width == dummy.width
+                   for device in devices if device not in dummies)
+
+
+# SPICE
+def test_spice_subckt():
+    lines = osm_pufsw_2().spice("test").splitlines()
+    assert [line for line in lines if line.upper().startswith(".SUBCKT")] == \
+        [".SUBCKT osm_pufsw_2 A B C C_N Y_A Y_B VDD VSS"]
+    assert [line for line in lines if line.upper().startswith(".ENDS")] == [".ENDS"]

@@ -1,0 +1,125 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from osmira import pcells
+from osmira.lef import LefError, cell_lef, macro
+from osmira.rules import load
+
+LAYERS = load().layers
+
+
+class Sketch:
+    """A small flat cell with its outline and both rails, drawn in um."""
+
+    def __init__(self, width=2.4, height=3.78, origin=(0, 0)):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("sketch")
+        x, y = origin
+        self.box("prBoundary", x, y, x + width, y + height)
+        for name, level in (("VSS", y), ("VDD", y + height)):
+            self.box("Metal1", x, level - 0.22, x + width, level + 0.22)
+            self.label(name, x + 0.5, level)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+        return self
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layout.layer(*LAYERS["Metal1_text"])).insert(db.DText(text, x, y))
+        return self
+
+    def lef(self, directions=None):
+        return macro(self.layout, self.cell, "CoreSite", directions or {})
+
+
+def block(text, name):
+    match = re.search(rf"^  {name}\n(.*?)^  END\b", text, re.S | re.M)
+    assert match, name
+    return match.group(1)
+
+
+def layers(text):
+    return re.findall(r"LAYER (\w+) ;", text)
+
+
+def joined(sketch, label="X"):
+    """Metal1 under a label, through a Via1 to a Metal2 strap."""
+    return (sketch.box("Metal1", 0.5, 1.0, 1.1, 1.3).label(label, 0.6, 1.15)
+            .box("Via1", 0.85, 1.055, 1.04, 1.245).box("Metal2", 0.8, 1.0, 1.1, 2.5))
+
+
+# NETS
+def test_pin_through_via():
+    text = joined(Sketch()).lef({"X": "INPUT"})
+    assert text.count("PIN X") == 1
+    assert layers(block(text, "PIN X")) == ["Metal1", "Metal2"]
+    assert "OBS" not in text
+
+
+def test_unlabelled_metal_is_obstruction():
+    text = Sketch().box("Metal1", 1.5, 1.5, 1.8, 2.0).lef()
+    obstruction = block(text, "OBS")
+    assert layers(obstruction) == ["Metal1"]
+    assert "RECT 1.5 1.5 1.8 2 ;" in obstruction
+    assert re.findall(r"PIN (\w+)", text) == ["VDD", "VSS"]
+
+
+def test_label_on_no_metal():
+    with pytest.raises(LefError, match="label X"):
+        Sketch().label("X", 1.2, 2.0).lef({"X": "INPUT"})
+
+
+def test_two_labels_on_one_net():
+    sketch = joined(Sketch()).box("Via1", 0.85, 2.2, 1.04, 2.39).box("Metal1", 0.8, 2.15, 1.6, 2.45)
+    with pytest.raises(LefError, match="one net"):
+        sketch.label("Y", 1.4, 2.3).lef({"X": "INPUT", "Y": "INPUT"})
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_via_on_one_metal(metal):
+    sketch = Sketch().box(metal, 0.5, 1.0, 1.1, 1.3).box("Via1", 0.7, 1.055, 0.89, 1.245)
+    with pytest.raises(LefError, match="Via1"):
+        sketch.lef()
+
+
+def test_via_beside_metal():
+    sketch = Sketch().box("Metal1", 0.5, 1.0, 1.1, 1.3).box("Via1", 0.7, 1.055, 0.89, 1.245)
+    with pytest.raises(LefError, match="Via1"):
+        sketch.box("Metal2", 0.89, 0.9, 1.2, 2.0).lef()
+
+
+# OUTLINE
+def test_outline_off_origin():
+    with pytest.raises(LefError, match="origin"):
+        Sketch(origin=(0.48, 0)).lef()
+
+
+@pytest.mark.parametrize("width, height, size", [(2.4, 3.78, "2.4 BY 3.78"), (1.445, 7.56, "1.445 BY 7.56")])
+def test_size_is_outline(width, height, size):
+    assert f"  SIZE {size} ;" in Sketch(width, height).lef()
+
+
+# REAL CELL
+@pytest.fixture(scope="module")
+def pufsw():
+    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+    directions = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "C_N": "INPUT", "Y_A": "OUTPUT", "Y_B": "OUTPUT"}
+    return cell_lef(layout, top, "osm_dh", directions, "test")
+
+
+def test_pufsw_pins(pufsw):
+    assert sorted(re.findall(r"^  PIN (\w+)", pufsw, re.M)) == ["A", "B", "C", "C_N", "VDD", "VSS", "Y_A", "Y_B"]
+    for pin, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        text = block(pufsw, f"PIN {pin}")
+        assert f"USE {use} ;" in text and "SHAPE ABUTMENT ;" in text
+
+
+def test_pufsw_site_and_size(pufsw):
+    site = load().site["osm_dh"]
+    assert "  SITE osm_dh ;" in pufsw
+    assert "  SIZE 4.8 BY 7.56 ;" in pufsw
+    assert site["height"] == 7.56
+    assert 10 * site["width"] == pytest.approx(4.8)
