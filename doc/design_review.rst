@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF and extraction, but there is no Liberty, no bench in signoff and no other cell, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
+The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF and extraction, but there is no Liberty, no bench in signoff and no other cell, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
 
 First review
 ------------
@@ -66,7 +66,7 @@ Severity is as the first review rated it.
 Second review
 -------------
 
-The second review's cases were found by reading the plan, and none is rated. Each concerns a part not built yet (wave latch, XOR3, sensor, entropy source, constraint search), so nothing was simulated. Every case describes a real gap in the plan as written, and the rule it asks for is written into the pending row named.
+The second review's cases were found by reading the architecture, and none is rated. Each concerns a part not built yet (wave latch, XOR3, sensor, entropy source, constraint search), so nothing was simulated. Every case describes a real gap in the architecture as written, and the rule it asks for is written into the pending row named.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The second review's cases were found by reading the plan, and none is rated. Eac
    * - 1
      - osm_wlatch_1 idles with R low and D high. Both nodes are high, so both cross-coupled keepers and both precharges are off, and Y_T's node floats over one off NMOS. At 125 C and fast NMOS, about 1 nA of leakage takes it to half VDD in about 3 us and sends a false wave into the XOR3 tree.
      - not rated
-     - Held. The plan's wave, spacer, wave bench for xor3_keeper_cut covers charge sharing over a short spacer in osm_xor3sr_1, but not the wave latch or long idle. Both cells get a weak keeper on each node gated by its own output, and a long-idle bench at ff and fs, 125 C, with D static and toggling.
+     - Held. The architecture's wave, spacer, wave bench for xor3_keeper_cut covers charge sharing over a short spacer in osm_xor3sr_1, but not the wave latch or long idle. Both cells get a weak keeper on each node gated by its own output, and a long-idle bench at ff and fs, 125 C, with D static and toggling.
      - Pending: ``todo:cell:osm_wlatch_1``, ``todo:cell:osm_xor3sr_1``.
    * - 2
      - A supply dip while the operands settle lets a term reach D after R rises, so the wrong rail fires. The tdly chain is empty during the dip, both flags see good timing and ALARM stays 0. sensor_track copies only the path from wave latch to output.

@@ -95,14 +95,14 @@ These values are provisional. The sizing study (issue 3) will weigh them on extr
 Tree width
 ----------
 
-The plan started from a 1.0 um tree. In the kit's row frame the NMOS devices sit in a strip between the substrate tie implant and the NWell:
+The architecture started from a 1.0 um tree. In the kit's row frame the NMOS devices sit in a strip between the substrate tie implant and the NWell:
 
 - the tie's pSD ends at 0.18 um, and an NMOS gate must stay 0.30 um from it (pSD.j), so the strip starts at 0.48 um
 - the NWell starts at 1.75 um, and NMOS active must stay 0.31 um from it (NW.d), so the strip ends at 1.44 um
 
 The strip is 0.96 um high. A 0.90 um device fits without folding, and a 1.0 um device does not, so the reference tree is 0.90 um. The three-high tree at 1.35 um does not fit either and must be folded.
 
-The narrower tree with the plan's 0.6 um precharge holds its node at 0.3562 VDD at sf, 125 C, 1.08 V, above the bound. We reduced the precharge to 0.5 um, which keeps the bound with more margin than the plan's reference had. A weaker precharge restores the node more slowly, so pulse width is the cost that the sizing study must weigh.
+The narrower tree with the architecture's 0.6 um precharge holds its node at 0.3562 VDD at sf, 125 C, 1.08 V, above the bound. We reduced the precharge to 0.5 um, which keeps the bound with more margin than the architecture's reference had. A weaker precharge restores the node more slowly, so pulse width is the cost that the sizing study must weigh.
 
 Runs
 ----
@@ -135,10 +135,10 @@ It takes the operating point of one rail with its input held, in a schematic dec
 
 The worst corner is sf at 125 C for both rails. At 0.99 V it binds the sensor cells only, and every other cell is bound by the 1.08 V row.
 
-The plan's reference rail (tree 1.0 um, precharge 0.6 um) is run by the same script with the two widths overridden::
+The architecture's reference rail (tree 1.0 um, precharge 0.6 um) is run by the same script with the two widths overridden::
 
     cd benches && python3 -c "import stage_hold; print(stage_hold.run(2, 'sf', 125, 1.08, {'wtree': 1.0, 'wpre': 0.6}))"
 
-It holds its node at 0.2860 VDD (15.1 mV inside), which reproduces the 15 mV that the plan gives. At tt, 25 C, 1.20 V the same rail draws 121.8 uA, against the plan's figure of about 120 uA. The 0.3562 VDD of the 0.90 um tree with a 0.6 um precharge comes from the same call with ``{'wpre': 0.6}`` alone.
+It holds its node at 0.2860 VDD (15.1 mV inside), which reproduces the 15 mV that the architecture gives. At tt, 25 C, 1.20 V the same rail draws 121.8 uA, against the architecture's figure of about 120 uA. The 0.3562 VDD of the 0.90 um tree with a 0.6 um precharge comes from the same call with ``{'wpre': 0.6}`` alone.
 
 These are schematic figures. The signed-off figure will be the hold_ratio bench on extracted netlists of every SRCMOS cell, which is not written yet (pending row ``osmira:spec:hold_ratio``).

@@ -106,3 +106,22 @@ def test_bad_layout(rows, change, words):
     r = load()
     messages = layout_check(*draw(r, rows, **change), r, rows)
     assert any(words in message for message in messages), messages
+
+
+def test_drawn_cell_keeps_the_table():
+    from osmira import pcells
+
+    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+    assert layout_check(layout, top, load(), 2) == []
+
+
+def test_drawn_cell_with_a_narrow_rail(tmp_path):
+    from osmira import pcells
+
+    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+    metal1 = layout.layer(8, 0)
+    shapes = top.shapes(metal1)
+    narrowed = db.Region(shapes) - db.Region(db.Box(0, 210, 4800, 230))
+    shapes.clear()
+    shapes.insert(narrowed)
+    assert any("rail" in message for message in layout_check(layout, top, load(), 2))
