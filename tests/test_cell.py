@@ -138,3 +138,14 @@ def test_abbreviated_flag_refused(tmp_path):
 def test_parameter_before_name_refused(tmp_path):
     result = run("--challenge-pin", "SEL", CELL, out=tmp_path)
     assert result.returncode != 0 and "name comes first" in result.stderr
+
+
+def test_failing_pcell_is_reported(monkeypatch):
+    from osmira import pcells
+
+    def broken(*args, **kwargs):
+        raise RuntimeError("drawing failed")
+
+    monkeypatch.setattr(pcells.pufsw, "draw", broken)
+    with pytest.raises(pcells.ParameterError, match="drew no outline"):
+        pcells.instantiate(CELL, {"challenge_pin": "BROKEN"})

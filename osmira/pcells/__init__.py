@@ -77,8 +77,10 @@ def instantiate(name, parameters):
     values = check_parameters(name, parameters)
     lib = library()
     variant = lib.layout().create_cell(name, values)
-    if variant is None:
-        raise ParameterError(f"the PCell {name} gave no cell")
+    # KLayout prints a failing produce_impl and goes on, so look for the outline
+    outline = lib.layout().find_layer(*load().layers["prBoundary"])
+    if variant is None or outline is None or variant.bbox_per_layer(outline).empty():
+        raise ParameterError(f"the PCell {name} drew no outline; its error is printed above")
     layout = db.Layout()
     layout.dbu = lib.layout().dbu
     top = layout.create_cell(name)

@@ -39,10 +39,6 @@ class Canvas:
         box = db.Box(nm(x1), nm(y1), nm(x2), nm(y2)).transformed(self.trans)
         self.cell.shapes(self.layer(layer)).insert(box)
 
-    def polygon(self, layer, points):
-        poly = db.Polygon([db.Point(nm(x), nm(y)) for x, y in points]).transformed(self.trans)
-        self.cell.shapes(self.layer(layer)).insert(poly)
-
     def label(self, layer, text, x, y):
         point = self.trans * db.Point(nm(x), nm(y))
         self.cell.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(point.x, point.y)))
@@ -53,19 +49,16 @@ class Canvas:
         half = self.drc["cnt_size"] / 2
         self.rect("Cont", x - half, y - half, x + half, y + half)
 
-    def via1(self, x, y, m1=True, m2=True):
-        """Via1 centred on (x, y) with Metal1 and Metal2 pads (endcap all round)."""
+    def via1(self, x, y):
+        """Via1 centred on (x, y) with a Metal2 pad; the caller draws the Metal1."""
         half = self.drc["v1_size"] / 2
         self.rect("Via1", x - half, y - half, x + half, y + half)
-        if m1:
-            cap = self.drc["v1_m1_endcap"]
-            self.rect("Metal1", x - half - cap, y - half - cap, x + half + cap, y + half + cap)
-        if m2:
-            cap = self.drc["m2_v1_endcap"]
-            side = self.drc["m2_width"] / 2
-            self.rect("Metal2", x - side, y - half - cap, x + side, y + half + cap)
+        cap = self.drc["m2_v1_endcap"]
+        side = self.drc["m2_width"] / 2
+        self.rect("Metal2", x - side, y - half - cap, x + side, y + half + cap)
 
     def via2(self, x, y):
+        # Via2 and Metal3 take the same Vn and Mn values as Via1 and Metal2
         half = self.drc["v1_size"] / 2
         cap = self.drc["m2_v1_endcap"]
         self.rect("Via2", x - half, y - half, x + half, y + half)

@@ -28,7 +28,10 @@ G_PRE = 1.77
 G_KEEP = 2.685
 
 
-def mirror(left, length=0.13):
+L = sizing.LENGTH
+
+
+def mirror(left, length=L):
     return WIDTH - left - length
 
 
@@ -94,7 +97,7 @@ def half(canvas: Canvas, stage: sizing.Stage):
 
     # SHARED GATE LINES
     for left in (G_FB, mirror(G_FB)):
-        rect("GatPoly", left, NMOS_EDGE, left + 0.13, PMOS_EDGE)
+        rect("GatPoly", left, NMOS_EDGE, left + L, PMOS_EDGE)
 
     # CHANNEL PADS
     pad = drc["cnt_size"] / 2 + drc["cnt_gat_enc"]
@@ -105,12 +108,12 @@ def half(canvas: Canvas, stage: sizing.Stage):
         canvas.poly_contact(WIDTH - x, Y_DATA if x == X_DATA_CONT else Y_CHAL)
     # gate lines up to their pads
     tree_top = NMOS_EDGE + stage.tree
-    rect("GatPoly", G_DATA_L, tree_top, G_DATA_L + 0.13, Y_DATA)
-    rect("GatPoly", mirror(G_DATA_L), tree_top, mirror(G_DATA_L) + 0.13, Y_DATA)
-    rect("GatPoly", G_CHAL_L, tree_top, G_CHAL_L + 0.13, Y_CHAL)
-    rect("GatPoly", mirror(G_CHAL_L), tree_top, mirror(G_CHAL_L) + 0.13, Y_CHAL)
+    rect("GatPoly", G_DATA_L, tree_top, G_DATA_L + L, Y_DATA)
+    rect("GatPoly", mirror(G_DATA_L), tree_top, mirror(G_DATA_L) + L, Y_DATA)
+    rect("GatPoly", G_CHAL_L, tree_top, G_CHAL_L + L, Y_CHAL)
+    rect("GatPoly", mirror(G_CHAL_L), tree_top, mirror(G_CHAL_L) + L, Y_CHAL)
     canvas.poly_contact(X_PRE_CONT, Y_PRE)
-    rect("GatPoly", G_PRE, Y_PRE, G_PRE + 0.13, PMOS_EDGE - stage.precharge)
+    rect("GatPoly", G_PRE, Y_PRE, G_PRE + L, PMOS_EDGE - stage.precharge)
     rect("GatPoly", X_KEEP_CONT - pad, Y_PRE - pad, G_KEEP + stage.keeper_length, Y_PRE + pad)
     canvas.cont(X_KEEP_CONT, Y_PRE)
     rect("GatPoly", G_KEEP, Y_PRE, G_KEEP + stage.keeper_length, PMOS_EDGE - stage.keeper)
@@ -129,6 +132,8 @@ def half(canvas: Canvas, stage: sizing.Stage):
     # METAL1: RAIL STUBS
     c = drc["cnt_size"] / 2
     cap = drc["m1_endcap"]
+    via_side = drc["v1_size"] / 2 + drc["v1_m1_enc"]
+    via_end = drc["v1_size"] / 2 + drc["v1_m1_endcap"]
     rail_in = canvas.rules.rail["width"] / 2
     height = canvas.rules.row_height()
     for x, top in ((X_RAIL_L, y_tie_n), (X_SRC_L, Y_NCONT), (X_SRC_R, Y_NCONT), (X_RAIL_R, y_tie_nr)):
@@ -141,30 +146,31 @@ def half(canvas: Canvas, stage: sizing.Stage):
         rect("Metal1", x - c, bottom - c - cap, x + c, Y_PCONT + c + cap)
 
     # METAL1: CHANNEL
-    rect("Metal1", X_FB_CONT - 0.105, 0.80, X_FB_CONT + 0.105, 1.23)
+    # the feedback pad stretches down and up for M1.d
+    rect("Metal1", X_FB_CONT - via_side, Y_FB - 0.20, X_FB_CONT + via_side, Y_FB + 0.23)
     rect("Metal1", X_NODE - c, Y_OUT - c, X_OUT_CONT + c, Y_OUT + c)
     rect("Metal1", X_OUT_CONT - c, Y_OUT - c - cap, X_OUT_CONT + c, Y_OUT + c + cap)
     rect("Metal1", X_FB - c, Y_PRE - c - cap, X_PRE_CONT + c, Y_PRE + c + cap)
     rect("Metal1", X_KEEP_CONT - c, Y_PRE - c - cap, X_OUT + c, Y_PRE + c + cap)
     for x_cont, x_via, y in ((X_DATA_CONT, X_DATA_VIA, Y_DATA), (X_CHAL_CONT, X_CHAL_VIA, Y_CHAL)):
         for cont, via in ((x_cont, x_via), (WIDTH - x_cont, WIDTH - x_via)):
-            rect("Metal1", min(cont - c, via - 0.105), y - 0.145, max(cont + c, via + 0.105), y + 0.145)
-            canvas.via1(via, y, m1=False)
+            rect("Metal1", min(cont - c, via - via_side), y - via_end, max(cont + c, via + via_side), y + via_end)
+            canvas.via1(via, y)
     # challenge pads are short, so they reach out over the data pads for M1.d
     reach = 0.44
-    rect("Metal1", X_CHAL_CONT + c - reach, Y_CHAL - 0.145, X_CHAL_CONT + c, Y_CHAL + 0.145)
-    rect("Metal1", WIDTH - X_CHAL_CONT - c, Y_CHAL - 0.145, WIDTH - X_CHAL_CONT - c + reach, Y_CHAL + 0.145)
+    rect("Metal1", X_CHAL_CONT + c - reach, Y_CHAL - via_end, X_CHAL_CONT + c, Y_CHAL + via_end)
+    rect("Metal1", WIDTH - X_CHAL_CONT - c, Y_CHAL - via_end, WIDTH - X_CHAL_CONT - c + reach, Y_CHAL + via_end)
 
     # Y JUMPER: feedback gate to the output line, on Metal2 over the tree
     y_via = 0.80
-    canvas.via1(X_FB_CONT, Y_FB, m1=False)
-    canvas.via1(X_OUT, y_via, m1=False)
-    rect("Metal1", X_OUT - 0.105, y_via - 0.145, X_OUT + 0.105, y_via + 0.145)
-    rect("Metal2", X_FB_CONT - 0.145, y_via - 0.145, X_OUT + 0.145, Y_FB + 0.145)
+    canvas.via1(X_FB_CONT, Y_FB)
+    canvas.via1(X_OUT, y_via)
+    rect("Metal1", X_OUT - via_side, y_via - via_end, X_OUT + via_side, y_via + via_end)
+    rect("Metal2", X_FB_CONT - via_end, y_via - via_end, X_OUT + via_end, Y_FB + via_end)
 
 
 # PIN AND PROBE SPOTS, lower-half frame
-def spots(stage):
+def spots():
     return {
         "straight": (X_DATA_VIA, Y_DATA),
         "crossed": (WIDTH - X_DATA_VIA, Y_DATA),
@@ -189,26 +195,29 @@ def draw(layout, cell, rules, stage=None, challenge="C"):
     wells(canvas, WIDTH, 2)
     boundary(canvas, WIDTH, 2)
 
+    m2 = rules.drc["m2_width"] / 2
+    end = rules.drc["v1_size"] / 2 + rules.drc["m2_v1_endcap"]
+
     # DATA LINES, straight through both halves
     top_data = 2 * height - Y_DATA
     for x in (X_DATA_VIA, WIDTH - X_DATA_VIA):
-        canvas.rect("Metal2", x - 0.1, Y_DATA - 0.145, x + 0.1, top_data + 0.145)
+        canvas.rect("Metal2", x - m2, Y_DATA - end, x + m2, top_data + end)
 
     # CHALLENGE CROSSING
     # C_N rises at X_CHAL_VIA and leaves at its mirror on Metal2 over the VDD
     # rail; C climbs on the other column and jumps back over it on Metal3.
     x_near, x_far = X_CHAL_VIA, WIDTH - X_CHAL_VIA
     y_top = 2 * height - Y_CHAL
-    canvas.rect("Metal2", x_near - 0.1, Y_CHAL - 0.145, x_near + 0.1, height + 0.1)
-    canvas.rect("Metal2", x_near - 0.1, height - 0.1, x_far + 0.1, height + 0.1)
-    canvas.rect("Metal2", x_far - 0.1, height - 0.1, x_far + 0.1, y_top + 0.145)
+    canvas.rect("Metal2", x_near - m2, Y_CHAL - end, x_near + m2, height + m2)
+    canvas.rect("Metal2", x_near - m2, height - m2, x_far + m2, height + m2)
+    canvas.rect("Metal2", x_far - m2, height - m2, x_far + m2, y_top + end)
     y_jump_low, y_jump_high = height - 0.48, height + 0.48
-    canvas.rect("Metal2", x_far - 0.1, Y_CHAL - 0.145, x_far + 0.1, y_jump_low + 0.145)
+    canvas.rect("Metal2", x_far - m2, Y_CHAL - end, x_far + m2, y_jump_low + end)
     canvas.via2(x_far, y_jump_low)
     canvas.via2(x_near, y_jump_high)
-    canvas.rect("Metal3", x_near - 0.145, y_jump_low - 0.145, x_far + 0.145, y_jump_low + 0.145)
-    canvas.rect("Metal3", x_near - 0.145, y_jump_low - 0.145, x_near + 0.145, y_jump_high + 0.145)
-    canvas.rect("Metal2", x_near - 0.1, y_jump_high - 0.145, x_near + 0.1, y_top + 0.145)
+    canvas.rect("Metal3", x_near - end, y_jump_low - end, x_far + end, y_jump_low + end)
+    canvas.rect("Metal3", x_near - end, y_jump_low - end, x_near + end, y_jump_high + end)
+    canvas.rect("Metal2", x_near - m2, y_jump_high - end, x_near + m2, y_top + end)
 
     merge(layout, cell)
 
@@ -219,9 +228,9 @@ def draw(layout, cell, rules, stage=None, challenge="C"):
         (lower, "Y_A", "out"), (upper, "Y_B", "out"),
     ]
     for frame, name, spot in ports:
-        pin(frame, name, *spots(stage)[spot])
+        pin(frame, name, *spots()[spot])
     for frame, name in ((lower, "N_A"), (upper, "N_B")):
-        frame.label("Metal1_text", name, *spots(stage)["node"])
+        frame.label("Metal1_text", name, *spots()["node"])
     pin(canvas, "VDD", 0.6, height)
     pin(canvas, "VSS", 0.6, 0.0)
     pin(canvas, "VSS", 0.6, 2 * height)
