@@ -107,3 +107,53 @@ The second review's cases were found by reading the architecture, and none is ra
      - not rated
      - Held. Alarm 1 at 0.99 V only if both flags fire, 0 at 1.01 V only if neither does, and sensor_track reports the smaller of the set and reset leads.
      - Pending: ``osmira:spec:sensor_fires``, ``osmira:spec:sensor_silent``, ``osmira:spec:sensor_track``.
+
+Review of the osm_pufsw_2 layout
+--------------------------------
+
+The architecture asks for the two racing halves to be mirror images about the VDD rail. The first drawing turned the upper half 180 degrees instead, and one reviewer who saw only the requirements and the architecture worked cases against that change with ngspice on the extracted cell. We then moved the challenge crossing onto the VDD rail and tried the mirror as well (doc/layout.rst gives the runs). The turned cell stays, because in extraction it balances exactly and the mirror does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Turning the upper half reverses its flow along the row, so the stage-to-stage wires of osm_puf8 can no longer be mirror images. Wires from each output pin to the next data strap were estimated at 2.9 um against 5 to 8 um, which would put an all-straight race 11 ps apart.
+     - high
+     - Each output pin carries a Metal2 strap that passes under its own rail's data strap (x = 1.55 um for Y_A, 3.25 um for Y_B). A stage-to-stage wire starting there runs exactly one cell width, and the two wires of a stage are point images over the same periodic surroundings.
+     - Rule written into pending row ``todo:block:osm_puf8``. Pending: ``osmira:spec:puf_chain``.
+   * - 2
+     - The first challenge crossing put C's Metal3 over rail A's node line, so rail A was heavier by a few aF on C, giving 0.040 ps a stage at typ and 0.064 ps at slow with the same sign, 0.73 ps over eight all-straight stages at slow.
+     - high
+     - Fixed. Both challenge nets now cross as shapes centred on the VDD rail that map onto themselves under the turn, and the node lines stop at a low PMOS contact.
+     - ``python3 benches/pufsw_chain.py``: 0.0000 ps at typ and slow, one and eight stages, both challenges. tests/test_pufsw_chain.py: ``test_balanced_stage``, ``test_skew_against_a_load_step``. Pending: ``osmira:spec:pufsw_balance``.
+   * - 3
+     - In the turned cell the two rails conduct in opposite directions along the row. A source and drain asymmetry of the process would bias every race, at about 0.37 ps a stage for 1% of current, and no model shows it.
+     - medium
+     - Not fixed. The mirror keeps orientation but leaves A and B in different surroundings, 1.32 ps (typ) and 2.15 ps (slow) over eight all-straight stages on the same bench.
+     - Open on pending row ``todo:study:pufsw_orientation``.
+   * - 4
+     - osm_arb_2 drawn as a mirror takes A and B at one x, while the last stage's outputs are reached at two offsets, so the last wires differ.
+     - medium
+     - The arbiter's inputs must sit at the data strap offsets of its own halves.
+     - Rule written into pending row ``todo:cell:osm_arb_2``.
+   * - 5
+     - The LEF listed no cut shapes, so a router could not keep its vias clear of the cell's Via1 and Via2. The cell also takes Metal2 across its width and some Metal3 over the VDD rail.
+     - low
+     - Fixed for the cuts: the LEF writer now puts Via1 and Via2 into the pins and OBS. The Metal2 and Metal3 use stays, so routed instances of osm_pufsw_2 should stay few.
+     - ``signoff run`` lef check. Pending: ``osmira:routed``.
+   * - 6
+     - The platform's power grid drops via stacks from Metal1 rails to its straps. Where a strap crosses the cell, a stack on the VDD rail meets the challenge crossing or a data strap.
+     - low
+     - Not fixed yet. The block's straps must avoid x = 1.45 to 3.35 um of each osm_pufsw_2, or the grid must skip those stacks.
+     - Rule written into pending row ``todo:block:demo``.
+   * - 7
+     - A data input launched alone couples into the other rail's node through the node-to-drive Metal1 over its gate (0.139 fF against 0.027 fF), so a straight and a crossed path timed one at a time differed by 0.48 ps.
+     - low
+     - The node's Metal1 now reaches over both data gates. The pufsw_balance bench must launch A and B together and compare C = 0 with C = 1.
+     - Rule written into pending row ``osmira:spec:pufsw_balance``.

@@ -3,6 +3,7 @@ import klayout.db as db
 from .rules import load
 
 METALS = ["Metal1", "Metal2", "Metal3"]
+LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]   # as LEF lists them
 CUTS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")]
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -24,7 +25,7 @@ def _region(layout, cell, rules, name):
 
 
 def nets(layout, cell, rules=None):
-    """Metal shapes of each labelled net: {name: {layer: Region}}, plus unnamed pieces."""
+    """Metal and cut shapes of each labelled net: {name: {layer: Region}}, plus unnamed pieces."""
     rules = rules or load()
     regions = {name: _region(layout, cell, rules, name) for name in METALS}
     cuts = {cut: _region(layout, cell, rules, cut) for _, cut, _ in CUTS}
@@ -42,6 +43,7 @@ def nets(layout, cell, rules=None):
             i = parent[i]
         return i
 
+    vias = []
     for lower, cut, upper in CUTS:
         for via in cuts[cut].each():
             ends = [i for i, (layer, p) in enumerate(pieces)
@@ -51,6 +53,7 @@ def nets(layout, cell, rules=None):
                 raise LefError(f"{cut} at {via.bbox()} does not join {lower} to {upper}")
             for i in ends[1:]:
                 parent[find(i)] = find(ends[0])
+            vias.append((cut, via, ends[0]))
 
     # LABELS on Metal1 text name their piece
     number, datatype = rules.layers["Metal1_text"]
@@ -73,6 +76,9 @@ def nets(layout, cell, rules=None):
         root = find(i)
         key = named.get(root, f"_net{root}")
         groups.setdefault(key, {}).setdefault(layer, db.Region()).insert(polygon)
+    for cut, via, piece in vias:
+        root = find(piece)
+        groups[named.get(root, f"_net{root}")].setdefault(cut, db.Region()).insert(via)
     return groups
 
 
@@ -111,14 +117,14 @@ def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
         else:
             lines += [f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;"]
         lines += ["    PORT"]
-        for layer in METALS:
+        for layer in LAYERS:
             if layer in groups[pin]:
                 lines.append(f"      LAYER {layer} ;")
                 for box in rectangles(groups[pin][layer]):
                     lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines += ["    END", f"  END {pin}"]
 
-    obstruction = {layer: db.Region() for layer in METALS}
+    obstruction = {layer: db.Region() for layer in LAYERS}
     for name, shapes in groups.items():
         if name in directions or name in POWER:
             continue
@@ -126,7 +132,7 @@ def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
             obstruction[layer] += region
     if any(not r.is_empty() for r in obstruction.values()):
         lines.append("  OBS")
-        for layer in METALS:
+        for layer in LAYERS:
             if obstruction[layer].is_empty():
                 continue
             lines.append(f"    LAYER {layer} ;")

@@ -55,7 +55,7 @@ def joined(sketch, label="X"):
 def test_pin_through_via():
     text = joined(Sketch()).lef({"X": "INPUT"})
     assert text.count("PIN X") == 1
-    assert layers(block(text, "PIN X")) == ["Metal1", "Metal2"]
+    assert layers(block(text, "PIN X")) == ["Metal1", "Via1", "Metal2"]
     assert "OBS" not in text
 
 

@@ -4,11 +4,14 @@ from .. import sizing
 from .primitives import Canvas, Gate, boundary, device_row, merge, nm, pin, rails_and_ties, tie_gate, wells
 
 # FLOORPLAN
-# Lower half, rail A, in um from the cell origin. The upper half is the same
-# drawing turned 180 degrees about the cell centre, with A and B exchanged, so
-# the data gates line up in x and the two races are point images. C and C_N
-# land on the opposite sides in the two halves; they cross in the middle on
-# Metal2 and one Metal3 jumper, away from the racing nodes.
+# Lower half, rail A, in um from the cell origin. The upper half, rail B, is the
+# same drawing turned 180 degrees about the cell centre, with A and B exchanged,
+# so the data gates line up in x and A and B run straight up on Metal2. The
+# challenge pins land on opposite sides in the two halves. Each of them crosses
+# as a shape that is itself point-symmetric about the cell centre (C_N on
+# Metal2, C on Metal3 above it), so the turn maps rail A's surroundings exactly
+# onto rail B's. A mirror about the VDD rail would keep the device orientation
+# but leave A and B in different surroundings.
 WIDTH = 4.80                      # ten CoreSite widths
 CENTRE = WIDTH / 2
 
@@ -43,6 +46,7 @@ Y_NCONT = 0.63                    # bottom contact of every NMOS diffusion
 Y_NODE_2 = 1.10                   # second node contact
 Y_PCONT = 3.15                    # top contact of every PMOS diffusion
 Y_PCONT_2 = 2.81
+Y_NODE_P = 2.95                   # low PMOS node contact keeps the node line off the crossing
 
 # channel levels (contact centres)
 Y_FB = 1.00                       # feedback gate and the Y jumper
@@ -59,6 +63,7 @@ X_FB_CONT = 1.195
 X_OUT_CONT = 3.63
 X_PRE_CONT = 1.835
 X_KEEP_CONT = 2.785
+X_NODE_REACH = 1.48               # M1.b from the feedback pad
 
 
 def half(canvas: Canvas, stage: sizing.Stage):
@@ -91,8 +96,8 @@ def half(canvas: Canvas, stage: sizing.Stage):
         Gate(mirror(G_FB), stage.drive_p),
         Gate(mirror(G_DUMMY_L), stage.drive_p),
     ]
-    contacts = [(x, Y_PCONT) for x in (X_RAIL_L, X_FB, X_SRC_L, X_NODE, X_SRC_R, X_OUT, X_RAIL_R)]
-    contacts += [(X_OUT, Y_PCONT_2), (X_RAIL_R, Y_PCONT_2)]
+    contacts = [(x, Y_PCONT) for x in (X_RAIL_L, X_FB, X_SRC_L, X_SRC_R, X_OUT, X_RAIL_R)]
+    contacts += [(X_NODE, Y_NODE_P), (X_OUT, Y_PCONT_2), (X_RAIL_R, Y_PCONT_2)]
     device_row(canvas, PMOS_EDGE, False, pmos, (ACT_L, ACT_R), contacts)
 
     # SHARED GATE LINES
@@ -142,13 +147,15 @@ def half(canvas: Canvas, stage: sizing.Stage):
         rect("Metal1", x - c, bottom - c - cap, x + c, height - rail_in + 0.1)
 
     # METAL1: VERTICAL LINES (feedback, node, output)
-    for x, bottom in ((X_FB, Y_NCONT), (X_NODE, Y_NCONT), (X_OUT, Y_NCONT)):
-        rect("Metal1", x - c, bottom - c - cap, x + c, Y_PCONT + c + cap)
+    for x, top in ((X_FB, Y_PCONT), (X_NODE, Y_NODE_P), (X_OUT, Y_PCONT)):
+        rect("Metal1", x - c, Y_NCONT - c - cap, x + c, top + c + cap)
 
     # METAL1: CHANNEL
     # the feedback pad stretches down and up for M1.d
     rect("Metal1", X_FB_CONT - via_side, Y_FB - 0.20, X_FB_CONT + via_side, Y_FB + 0.23)
-    rect("Metal1", X_NODE - c, Y_OUT - c, X_OUT_CONT + c, Y_OUT + c)
+    # the node reaches the drive gate over the tree, and as far over the other
+    # data gate, so the node couples alike to A and B
+    rect("Metal1", X_NODE_REACH, Y_OUT - c, X_OUT_CONT + c, Y_OUT + c)
     rect("Metal1", X_OUT_CONT - c, Y_OUT - c - cap, X_OUT_CONT + c, Y_OUT + c + cap)
     rect("Metal1", X_FB - c, Y_PRE - c - cap, X_PRE_CONT + c, Y_PRE + c + cap)
     rect("Metal1", X_KEEP_CONT - c, Y_PRE - c - cap, X_OUT + c, Y_PRE + c + cap)
@@ -204,19 +211,21 @@ def draw(layout, cell, rules, stage=None, challenge="C"):
         canvas.rect("Metal2", x - m2, Y_DATA - end, x + m2, top_data + end)
 
     # CHALLENGE CROSSING
-    # C_N rises at X_CHAL_VIA and leaves at its mirror on Metal2 over the VDD
-    # rail; C climbs on the other column and jumps back over it on Metal3.
+    # C_N climbs at X_CHAL_VIA and turns over the VDD rail on Metal2 to the
+    # other column; C climbs on that column and crosses back on Metal3 above it.
+    # Both are centred on the rail, so each maps onto itself under the turn.
     x_near, x_far = X_CHAL_VIA, WIDTH - X_CHAL_VIA
     y_top = 2 * height - Y_CHAL
+    y_jump_low, y_jump_high = height - 0.48, height + 0.48
     canvas.rect("Metal2", x_near - m2, Y_CHAL - end, x_near + m2, height + m2)
     canvas.rect("Metal2", x_near - m2, height - m2, x_far + m2, height + m2)
     canvas.rect("Metal2", x_far - m2, height - m2, x_far + m2, y_top + end)
-    y_jump_low, y_jump_high = height - 0.48, height + 0.48
     canvas.rect("Metal2", x_far - m2, Y_CHAL - end, x_far + m2, y_jump_low + end)
     canvas.via2(x_far, y_jump_low)
+    canvas.rect("Metal3", x_far - m2, y_jump_low, x_far + m2, height + m2)
+    canvas.rect("Metal3", x_near - m2, height - m2, x_far + m2, height + m2)
+    canvas.rect("Metal3", x_near - m2, height - m2, x_near + m2, y_jump_high)
     canvas.via2(x_near, y_jump_high)
-    canvas.rect("Metal3", x_near - end, y_jump_low - end, x_far + end, y_jump_low + end)
-    canvas.rect("Metal3", x_near - end, y_jump_low - end, x_near + end, y_jump_high + end)
     canvas.rect("Metal2", x_near - m2, y_jump_high - end, x_near + m2, y_top + end)
 
     merge(layout, cell)
