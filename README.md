@@ -31,6 +31,8 @@ make test
 
 Both create the virtual environment .venv with the package and pytest on first use. Each step prints its wall time. `bash .ci/run` is what CI runs: it installs the Debian packages and then runs `make test`.
 
+Two studies run outside sign-off: `python3 benches/stage_hold.py` checks the hold bound of one SRCMOS rail at schematic level over every hold corner, and `python3 benches/pufsw_chain.py` races one and eight stages of the extracted osm_pufsw_2 (after `signoff extract signoff/osmira.toml osm_pufsw_2`) and prints the skew of the two rails. Both are covered by the unit tests.
+
 `python -m osmira.area` prints each cell's area (its LEF size) beside the kit cells it replaces, against the specification's budget, with the sign-off run it was read beside.
 
 ## Sign-off
