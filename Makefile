@@ -22,10 +22,11 @@ test:
 	$(call step,signoff)
 	$(call step,area)
 
-# the venv is made only when PYTHON is left at its default
-install: $(filter .venv/bin/python,$(PYTHON))
+# the venv is made only when PYTHON is left at its default; the stamp is
+# touched instead of the interpreter, which is a link into the system Python
+install: $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.venv/bin/python: pyproject.toml
+.venv/installed: pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e '.[test]'
 	touch $@

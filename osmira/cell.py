@@ -28,7 +28,7 @@ def parse(argv):
     parser = argparse.ArgumentParser(prog="python -m osmira.cell", usage=USAGE, allow_abbrev=False)
     parser.add_argument("name")
     parser.add_argument("--out", required=True)
-    if not argv or argv[0].startswith("-"):
+    if not argv or argv[0].startswith("-") and argv[0] not in ("-h", "--help"):
         parser.error("the cell name comes first")
     known, rest = parser.parse_known_args(argv)
     parameters = {}
