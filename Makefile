@@ -3,7 +3,7 @@ CELLS = osm_pufsw_2
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:
-.PHONY: all test install unit cells views signoff area pending
+.PHONY: all test install unit cells char datasheets views signoff area pending
 
 # each step prints its wall time for CI
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) || exit 1; \
@@ -12,6 +12,8 @@ step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) |
 all:
 	$(call step,install)
 	$(call step,cells)
+	$(call step,char)
+	$(call step,datasheets)
 	$(call step,signoff)
 	$(call step,area)
 
@@ -19,6 +21,8 @@ test:
 	$(call step,install)
 	$(call step,unit)
 	$(call step,cells)
+	$(call step,char)
+	$(call step,datasheets)
 	$(call step,signoff)
 	$(call step,area)
 
@@ -37,13 +41,25 @@ unit: install
 cells: install
 	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.cell $$cell --out build/; done
 
+# CHARACTERISATION
+# Liberty goes to build/lib, and make views commits it; the Verilog specify
+# delays and the datasheets are read from the committed Liberty.
+char: cells
+	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.char $$cell --corner typ,slow --lib build/lib; done
+
+datasheets: install
+	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.datasheet $$cell --out build/datasheets; done
+
 # COMMITTED VIEWS
-views: cells
+views: install
+	if [ -d build/lib ]; then cp build/lib/*.lib lib/; fi
+	$(MAKE) --no-print-directory cells PYTHON=$(PYTHON)
 	cp build/lef/osmira_sites.lef lef/
 	set -e; for cell in $(CELLS); do \
 		cp build/lef/$$cell.lef lef/; \
 		cp build/cells/$$cell.spice cells/; \
 		cp build/verilog/$$cell.v verilog/; \
+		$(PYTHON) -m osmira.datasheet $$cell --out doc/datasheets; \
 	done
 
 # SIGN-OFF

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF and extraction, but there is no Liberty, no bench in signoff and no other cell, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
+The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
 
 First review
 ------------
@@ -51,7 +51,7 @@ Severity is as the first review rated it.
      - Energy with only idle leakage subtracted. A held rail's 144 uW adds about 72 fJ to 10 to 15 fJ of switching energy, so signoff's energy comparison (factor 1.35) fails on every SRCMOS input.
      - medium
      - Energy as signoff defines it, less each end state's standing current. Held current is state-dependent leakage. One osm_pufsw_2 pin compared with signoff's figure.
-     - Characterisation (issue 3). Pending: ``todo:char:osm_pufsw_2``, ``todo:char:energy_compare``, ``osmira:arcs:osm_pufsw_2/*``.
+     - signoff's arcs check on osm_pufsw_2 at typ and slow: energy of Y_A and Y_B, and leakage of the held states (``A&!B&!C``, ``A&B&C``). Y_A's energy from B at 100 fF is -45.06 fJ in our Liberty against -44.87 fJ in signoff's ngspice at typ, and -40.73 against -38.85 fJ at slow (note Characterisation). tests/test_char.py: ``test_energy_hand_calculation``.
    * - 8
      - osm_ro_1 oscillates with EN high, so the logic check never sees Y settle and fails at typ and slow.
      - medium
@@ -61,7 +61,7 @@ Severity is as the first review rated it.
      - Characterisation over the CI budget. About 2,400 delay and 8,000 bisection transients at 0.15 to 1.1 s each take 13 to 95 min on 2 cores, against 15 min planned.
      - medium
      - 3 by 3 constraint tables, time step set against the 2 ps tolerance, step times printed by CI, budget re-derived after the first landing. The fixed six-step bisection gives way to the window search of the second review's case 5.
-     - Characterisation (issue 3). ``make test`` prints ``step NAME SECONDS s`` for install, unit, cells, signoff and area, and .ci/run adds apt and total. Pending: ``todo:char:osm_pufsw_2``.
+     - ``make test`` prints ``step NAME SECONDS s`` for install, unit, cells, char, datasheets, signoff and area, and .ci/run adds apt and total. osm_pufsw_2 has no constraint, so its 22 decks of 25 points each took 52.7 s on 8 workers (note Characterisation). Pending: ``todo:char:constraint_window`` for the first sequential cell.
 
 Second review
 -------------
@@ -101,7 +101,7 @@ The second review's cases were found by reading the architecture, and none is ra
      - Six halvings to 0.5 ps span only 32 ps around the neighbour's result. If setup jumps from 40 ps to 120 ps between slew points, every trial fails and the search returns 56 ps, 64 ps optimistic, as if it had converged.
      - not rated
      - Held. Both ends of each window simulated first, the window widened until one end passes and the other fails, then bisected to 0.5 ps. The run fails if no window is found.
-     - Characterisation (issue 3). Pending: ``todo:char:constraint_window``.
+     - Waits for the first cell with a constraint (osm_arb_2). Pending: ``todo:char:constraint_window``.
    * - 6
      - The sensor rows read one alarm. A dead return-to-zero flag passes all three, because the set flag fires at 0.99 V, neither fires at 1.01 V, and the set lead is the one measured. A dip during the reset wave then goes unreported.
      - not rated

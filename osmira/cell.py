@@ -2,8 +2,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import lef, pcells, verilog
+from . import ROOT, lef, libread, pcells, verilog
 from .circuits import pufsw as pufsw_circuit
+
+# specify delays come from the committed typical Liberty
+TIMING_LIBERTY = ROOT / "lib" / "osmira_typ_1p20V_25C.lib"
+
+
+def specify_delays(name, liberty=TIMING_LIBERTY):
+    """Path delays of the cell from the Liberty file, or {} when the file or the cell is not there yet."""
+    if not liberty.is_file():
+        return {}
+    return verilog.path_delays(liberty.read_text(), name, str(liberty))
 
 USAGE = "python -m osmira.cell NAME [--param value ...] --out DIR"
 
@@ -20,7 +30,7 @@ def views(name, values, command):
         f"lef/{name}.lef": lef.cell_lef(layout, top, "osm_dh", directions, command),
         "lef/osmira_sites.lef": lef.sites(command),
         f"cells/{name}.spice": circuit.spice(command),
-        f"verilog/{name}.v": verilog.pufsw_model(name, challenge, command),
+        f"verilog/{name}.v": verilog.pufsw_model(name, challenge, command, specify_delays(name)),
     }
 
 
@@ -50,7 +60,7 @@ def main(argv=None):
         f" --{k.replace('_', '-')} {v}" for k, v in parameters.items())
     try:
         layout, texts = views(args.name, parameters, command)
-    except (pcells.ParameterError, lef.LefError) as err:
+    except (pcells.ParameterError, lef.LefError, libread.LibertyError) as err:
         print(f"osmira.cell: {err}", file=sys.stderr)
         return 2
 

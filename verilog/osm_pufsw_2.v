@@ -5,7 +5,17 @@ module osm_pufsw_2 (A, B, C, C_N, Y_A, Y_B);
   input A, B, C, C_N;
   output Y_A, Y_B;
 
-  assign Y_A = C ? B : A;
-  assign Y_B = C ? A : B;
+  assign Y_A = (A & C_N) | (B & C);
+  assign Y_B = (B & C_N) | (A & C);
+  specify
+    (A => Y_A) = (0.1156, 0.0800);
+    (A => Y_B) = (0.1156, 0.0802);
+    (B => Y_A) = (0.1156, 0.0802);
+    (B => Y_B) = (0.1156, 0.0800);
+    (C => Y_A) = (0.1124, 0.0669);
+    (C => Y_B) = (0.1124, 0.0669);
+    (C_N => Y_A) = (0.1124, 0.0669);
+    (C_N => Y_B) = (0.1124, 0.0669);
+  endspecify
 endmodule
 `endcelldefine

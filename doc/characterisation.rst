@@ -1,0 +1,87 @@
+Characterisation
+================
+
+Liberty for osmira cells comes from our own ngspice runs on the netlist that ``signoff extract`` writes, the same netlist that signoff's logic and arcs checks simulate again. One command makes both corners::
+
+    python -m osmira.char osm_pufsw_2 --corner typ,slow --lib build/lib
+
+It extracts the cell, writes one deck for each case and corner into build/char/CELL/ with a manifest, runs the decks in parallel (one ngspice thread each, as many decks as cores), measures every waveform in Python and writes lib/osmira_typ_1p20V_25C.lib and lib/osmira_slow_1p08V_125C.lib. ``make char`` runs it into build/lib, and ``make views`` commits the result, then rebuilds the Verilog models, whose specify delays are read from the typical Liberty, and the datasheets (``python -m osmira.datasheet CELL``). signoff's ``rebuilt`` check holds the committed Liberty and datasheets to a fresh build in every CI run.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - supply (V)
+     - temperature (C)
+     - Liberty
+   * - typ
+     - mos_tt
+     - 1.20
+     - 25
+     - osmira_typ_1p20V_25C
+   * - slow
+     - mos_ss
+     - 1.08
+     - 125
+     - osmira_slow_1p08V_125C
+
+Decks
+-----
+
+A case is one input change with every other input held: the toggled pin rises and then falls, so one transient gives both output edges. A case sweeps the 5 by 5 grid of input slew and output load with ``alterparam`` and ``reset``, one transient a point, and writes each point's waveforms with ``wrdata``. The input is a straight ramp, 20 to 80% in the stated slew, as signoff drives it. Every output carries the same load, as in signoff's runs.
+
+osm_pufsw_2 has ten cases at each corner:
+
+- A rising with C low and with C high, each with B low and with B high (four cases), and the same for B.
+- C rising while C_N falls, with A low and B high, and with A high and B low. Both outputs switch. These two cases give the arcs of C and of C_N with their ``when`` conditions.
+
+A case's delay and slew tables are those of its slowest side state at each point, as signoff expects of an arc with no ``when``. Energy is the mean of the side states. A leakage deck takes the operating point of all eight legal states at once, one instance and supply each.
+
+Grid and input slew limit
+-------------------------
+
+Slews are 18.6, 96.6, 174, 329.4 and 640.8 ps, the first five index points of the kit's tables. Loads are 1, 6, 23.4, 50 and 100 fF. The drive of an SRCMOS output is half that of a kit X1 cell, so max_capacitance is 0.1 pF.
+
+The kit's two slowest slews (1.263 and 2.507 ns) cannot be characterised. While a slow input is mid-rail, the tree and the precharge fight: the node falls, the output rises, the feedback turns the precharge on, the node is restored, and the rail fires again. The output then crosses 50% three times, and the characteriser stops with that message. ``python3 benches/slew_limit.py`` runs every case at light and heavy load over a finer set of slews at typ and slow. The C cases at typ with a 1 fF load fail first, at 0.9 ns. The clean limit is 0.8 ns, so max_transition is set to 640.8 ps with 25% margin.
+
+Measurement
+-----------
+
+- Delay is 50% of the input to 50% of the output. Slew is 20 to 80%. The output must cross 50% exactly once in its window and end within 2% of its rail, otherwise the run stops with the point named.
+- Energy of an edge is the supply's energy over the edge's window, less the supply's standing current at the end of the window times the window, less CV2/2 of each output that switched, as signoff's manual defines it. Where both outputs switch (the C cases), each output's internal power takes half. Energy is written under C and not again under C_N, so a power tool that sees both pins toggle does not count it twice.
+- Pin capacitance is the input source's charge over the swing, less its standing current, at 1 fF and the two fastest slews, averaged.
+- Leakage is given for each legal state. A held input's static current is the leakage of that state, so a held rail shows about 122 uW at typ. The cell's mean is dominated by these states.
+
+A missing extraction, a failed or garbled ngspice run, a waveform file that is missing or unreadable, or an edge that does not finish stops the command with a message, and no Liberty is written.
+
+Energy against signoff
+----------------------
+
+The design review asked for one pin's energy from osmira.char beside signoff's figure. signoff's arcs check picks the pair and point itself. In ``signoff run signoff/osmira.toml`` (report.json, items ``osm_pufsw_2/typ/energy/Y_A`` and ``osm_pufsw_2/slow/energy/Y_A``) it took Y_A's rise plus fall energy from B at 18.6 ps slew and 100 fF, because the rail's energy changes with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - osmira.char (fJ)
+     - signoff's ngspice (fJ)
+     - difference
+   * - typ
+     - -45.06
+     - -44.87
+     - 0.4%
+   * - slow
+     - -40.73
+     - -38.85
+     - 4.8%
+
+The figures are negative because the held current belongs to the end state of the rising edge and is taken out over the whole window, including the time before the precharge turns on. At 100 fF the output rises slowly, so that time is long. At 1 fF the same sum is +6.0 fJ at typ.
+
+Time
+----
+
+The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran 22 decks in 52.7 s on 8 workers, with 287 s of CPU time, so about 150 s is expected on 2 cores.

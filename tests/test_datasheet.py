@@ -1,0 +1,95 @@
+import pytest
+
+from osmira import ROOT, datasheet, libread, verilog
+from osmira.rules import kit_root
+
+KIT_TYP = kit_root() / datasheet.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+
+
+def kit_mux():
+    return datasheet._cell(KIT_TYP, "sg13g2_mux2_1")
+
+
+def test_kit_delay_by_hand():
+    # sg13g2_mux2_1 A0 to X cell_rise: slew 0.0966 ns is index point 2; load 6 fF lies
+    # between 1 fF (0.112718 ns) and 23.4 fF (0.182556 ns)
+    hand = 0.112718 + (0.182556 - 0.112718) * (0.006 - 0.001) / (0.0234 - 0.001)
+    rise, *_ = datasheet.arc_figures(kit_mux(), "X", "A0")
+    assert rise == pytest.approx(hand * 1e3, abs=0.01)
+
+
+def test_area_ratio_by_hand():
+    # two sg13g2_mux2_1 of 4.80 x 3.78 um, the cell 4.80 x 7.56 um
+    text = datasheet.pufsw_2()
+    assert f"{4.80 * 7.56:.3f}" in text
+    assert f"{2 * 4.80 * 3.78:.3f}" in text
+    assert f"The ratio is {4.80 * 7.56 / (2 * 4.80 * 3.78):.3f}." in text
+
+
+def test_held_current_by_hand():
+    states = {"A&!B&!C": 1.22e8, "!A&!B&!C": 300.0}
+    assert datasheet.held_current_ua(states, 1.2, "A&!B&!C", "!A&!B&!C") == pytest.approx((1.22e8 - 300) / 1.2 * 1e-6)
+
+
+def test_held_current_of_a_missing_state_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.held_current_ua({"!A&!B&!C": 1.0}, 1.2, "A&!B&!C", "!A&!B&!C")
+
+
+def test_held_current_against_the_schematic_study():
+    # benches/stage_hold.py gives 102.0 uA for one held two-high rail at tt, 25 C, 1.20 V
+    # (doc/sizing.rst); the extracted cell's Liberty must agree within 5%
+    cell = datasheet._cell(ROOT / "lib" / "osmira_typ_1p20V_25C.lib", "osm_pufsw_2")
+    states = datasheet.leakage_states(cell)
+    assert datasheet.held_current_ua(states, 1.2, "A&!B&!C", "!A&!B&!C") == pytest.approx(102.0, rel=0.05)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pufsw_2(lib_dir=tmp_path)
+
+
+def test_missing_arc_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.arc_figures(kit_mux(), "X", "B")
+
+
+LIBERTY = """library (t) {{
+  cell (c) {{
+    pin (Y) {{
+      timing () {{
+        related_pin : "A";
+        when : "B";
+        cell_rise (t) {{ index_1 ("0.0966, 1"); index_2 ("0.006, 1"); values ("{first}, 0", "0, 0"); }}
+        cell_fall (t) {{ index_1 ("0.0966, 1"); index_2 ("0.006, 1"); values ("0.010, 0", "0, 0"); }}
+      }}
+      timing () {{
+        related_pin : "A";
+        when : "!B";
+        cell_rise (t) {{ index_1 ("0.0966, 1"); index_2 ("0.006, 1"); values ("{second}, 0", "0, 0"); }}
+        cell_fall (t) {{ index_1 ("0.0966, 1"); index_2 ("0.006, 1"); values ("0.020, 0", "0, 0"); }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+@pytest.mark.parametrize("first, second", [(0.030, 0.040), (0.040, 0.030)])
+def test_specify_takes_the_larger_arc_in_both_orders(first, second):
+    delays = verilog.path_delays(LIBERTY.format(first=first, second=second), "c")
+    assert delays == {("A", "Y"): (pytest.approx(0.040), pytest.approx(0.020))}
+
+
+def test_specify_without_related_pin_fails():
+    text = LIBERTY.format(first=0.03, second=0.04).replace('related_pin : "A";', "", 1)
+    with pytest.raises(libread.LibertyError):
+        verilog.path_delays(text, "c")
+
+
+def test_specify_of_the_committed_model():
+    # (A => Y_A) rise is the typical table at 96.6 ps and 6 fF, a grid point of our Liberty
+    cell = datasheet._cell(ROOT / "lib" / "osmira_typ_1p20V_25C.lib", "osm_pufsw_2")
+    rise, fall, _, _ = datasheet.arc_figures(cell, "Y_A", "A")
+    model = (ROOT / "verilog" / "osm_pufsw_2.v").read_text()
+    assert f"(A => Y_A) = ({rise / 1e3:.4f}, {fall / 1e3:.4f});" in model
