@@ -103,7 +103,7 @@ def sweep(netlist):
     if not netlist.is_file():
         raise BenchError(f"no netlist {netlist}; run signoff extract signoff/osmira.toml osm_pufsw_2")
     points = [(corner, challenge, stages) for corner in CORNERS for challenge in (0, 1) for stages in STAGES]
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(2) as pool:
         arrivals = list(pool.map(lambda point: run(netlist, *point), points))
     rows = []
     for (corner, challenge, stages), (arrival_a, arrival_b) in zip(points, arrivals):

@@ -132,7 +132,7 @@ def run(height, process, temp, vdd, widths=None):
 
 
 def sweep(jobs):
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = max(1, min(len(jobs), 2))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job: pool.submit(run, *job) for job in jobs}
     results, errors = {}, []

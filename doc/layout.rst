@@ -64,8 +64,10 @@ challenges at typ and slow (stage delay 77.2 ps at typ, 117.7 ps at slow). The
 same bench on the mirrored variant (the upper half drawn with ``db.Trans.M0``
 in ``pufsw.draw``) gave 1.32 ps at typ and 2.15 ps at slow after eight
 all-straight stages. A stage moves by 3.8 ps for 1 fF of extra load at typ, so
-the mirrored straps differ by roughly 0.04 fF. The binding figures will come
-from the pufsw_balance and puf_chain benches.
+the mirrored straps differ by roughly 0.04 fF. The spec row pufsw_balance
+(benches/pufsw_balance.sp, one stage loaded by a next stage) gives 0.0013 ps
+at typ and 0.0004 ps at slow in ``signoff run``, against 0.1 ps. The slice's
+figure will come from the puf_chain bench.
 
 The turn has two costs:
 
