@@ -84,4 +84,4 @@ The figures are negative because the held current belongs to the end state of th
 Time
 ----
 
-The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran 22 decks in 52.7 s on 8 workers, with 287 s of CPU time, so about 150 s is expected on 2 cores.
+The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 22 decks in 49 s on 8 workers (the ``char`` step of ``bash .ci/run`` on a clean clone, whose total was 152 s), and in 141.0 s with ``--jobs 2``, which stands for a 2-core CI machine. The Liberty written with 2 workers was identical to the committed one.
