@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCHES))
 
 import stage_hold  # noqa: E402
 from osmira import rules, sizing, spice  # noqa: E402
+from osmira.char import measure  # noqa: E402
 from osmira.pcells import pufsw  # noqa: E402
 
 HEIGHTS = (2, 3)
@@ -245,30 +246,15 @@ def chain_deck(rail, process, temp, vdd, held=False):
 # WAVEFORMS
 def read_wave(text, columns, label, stop=None):
     """{column: [values]} from a wrdata file with one time column and a header."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise StudyError(f"{label}: empty waveform")
-    if lines[0] != columns:
-        raise StudyError(f"{label}: waveform header {lines[0]} is not {columns}")
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(columns):
-            raise StudyError(f"{label}: waveform line {number} has {len(words)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StudyError(f"{label}: waveform line {number} is not numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise StudyError(f"{label}: waveform line {number} is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise StudyError(f"{label}: waveform has {len(rows)} points")
-    times = [row[0] for row in rows]
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise StudyError(f"{label}: waveform time runs backwards")
-    if stop is not None and times[-1] < stop * (1 - 1e-6):
-        raise StudyError(f"{label}: waveform ends at {times[-1]:.4g} s, before {stop:.4g} s")
-    return {name: [row[index] for row in rows] for index, name in enumerate(columns)}
+    if columns[:1] != ["time"]:
+        raise StudyError(f"{label}: the first column must be time, not {columns[:1]}")
+    try:
+        waves = measure.read_wrdata(text, columns[1:], label)
+    except measure.MeasureError as err:
+        raise StudyError(f"waveform {err}") from None
+    if stop is not None and waves.time[-1] < stop * (1 - 1e-6):
+        raise StudyError(f"{label}: waveform ends at {waves.time[-1]:.4g} s, before {stop:.4g} s")
+    return {"time": waves.time, **waves.columns}
 
 
 def crossings(times, values, level):

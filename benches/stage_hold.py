@@ -12,7 +12,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
 
-from osmira import sizing  # noqa: E402
+from osmira import sizing, spice  # noqa: E402
 
 DECKS = {2: BENCHES / "stage_hold.sp", 3: BENCHES / "stage_hold3.sp"}
 HEIGHT_NAMES = {2: "two-high", 3: "three-high"}
@@ -40,13 +40,10 @@ class BenchError(Exception):
 
 @cache
 def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    return path
+    try:
+        return spice.spiceinit()
+    except spice.SpiceError as err:
+        raise BenchError(str(err)) from None
 
 
 def replace_once(text, pattern, line, deck):

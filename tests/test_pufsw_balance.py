@@ -1,6 +1,4 @@
 import importlib.util
-import subprocess
-import sys
 
 import pytest
 
@@ -29,15 +27,6 @@ BRANCH_LOAD = "0.5f"
 
 def case(name):
     return (CASES / f"{name}.out").read_text()
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    subprocess.run([sys.executable, "-m", "osmira.cell", "osm_pufsw_2", "--out", "build/"], cwd=ROOT, check=True,
-                   capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/osmira.toml", "osm_pufsw_2"], cwd=ROOT, check=True,
-                   capture_output=True)
-    return ROOT / "build" / "extracted" / "osm_pufsw_2.spice"
 
 
 # PARSING

@@ -1,6 +1,4 @@
 import importlib.util
-import subprocess
-import sys
 
 import pytest
 
@@ -10,15 +8,6 @@ CASES = ROOT / "tests" / "cases" / "pufsw_chain"
 spec = importlib.util.spec_from_file_location("pufsw_chain", ROOT / "benches" / "pufsw_chain.py")
 chain = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(chain)
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    subprocess.run([sys.executable, "-m", "osmira.cell", "osm_pufsw_2", "--out", "build/"], cwd=ROOT, check=True,
-                   capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/osmira.toml", "osm_pufsw_2"], cwd=ROOT, check=True,
-                   capture_output=True)
-    return ROOT / "build" / "extracted" / "osm_pufsw_2.spice"
 
 
 def test_parse_good():

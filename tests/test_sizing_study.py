@@ -82,13 +82,13 @@ def test_rise_delay():
 # BAD WAVEFORMS
 
 @pytest.mark.parametrize("name, message", [
-    ("wave_empty.txt", "empty waveform"),
+    ("wave_empty.txt", "no data"),
     ("wave_no_header.txt", "header"),
-    ("wave_garbled.txt", "not numbers"),
+    ("wave_garbled.txt", "not numeric"),
     ("wave_nan.txt", "not finite"),
-    ("wave_short_row.txt", "has 4 columns"),
-    ("wave_backwards.txt", "runs backwards"),
-    ("wave_one_point.txt", "1 points"),
+    ("wave_short_row.txt", "has 4 fields"),
+    ("wave_backwards.txt", "time runs back"),
+    ("wave_one_point.txt", "1 rows"),
 ])
 def test_bad_waveform(name, message):
     with pytest.raises(StudyError, match=message):
