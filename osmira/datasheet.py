@@ -16,6 +16,10 @@ LOAD_PF = 0.006
 ENERGY_SLEW_NS = 0.0186
 
 
+PIN_ROLES = {"A": "data input, rail A straight", "B": "data input, rail B straight", "C": "challenge, high crosses",
+             "C_N": "challenge complement"}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -116,7 +120,7 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
     for pin in ("A", "B", "C", "C_N", "Y_A", "Y_B"):
         group = _pin(ours["typ"], pin)
         direction = group.attributes.get("direction", "")
-        function = group.attributes.get("function", "data input" if pin in ("A", "B") else "challenge")
+        function = group.attributes.get("function") or PIN_ROLES[pin]
         capacitance = group.attributes.get("capacitance")
         lines += [f"   * - {pin}", f"     - {direction}", f"     - ``{function}``" if "(" in function else f"     - {function}",
                   f"     - {float(capacitance) * 1e3:.2f}" if capacitance else "     -"]
@@ -144,7 +148,8 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         "------",
         "",
         f"Delays are 50% to 50% and slews 20% to 80%, at {point}, from our Liberty (made by ``{run}``) and",
-        "from the kit's Liberty for sg13g2_mux2_1 (A0 to X and S to X). C to Y_A is the slower of its two senses.",
+        "from the kit's Liberty for sg13g2_mux2_1 (A0 to X and S to X). For C to Y_A each column gives the larger of its",
+        "two senses (A low and B high, A high and B low).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
