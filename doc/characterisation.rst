@@ -34,10 +34,13 @@ Decks
 
 A case is one input change with every other input held: the toggled pin rises and then falls, so one transient gives both output edges. A case sweeps the 5 by 5 grid of input slew and output load with ``alterparam`` and ``reset``, one transient a point, and writes each point's waveforms with ``wrdata``. The input is a straight ramp, 20 to 80% in the stated slew, as signoff drives it. Every output carries the same load, as in signoff's runs.
 
-osm_pufsw_2 has ten cases at each corner:
+osm_pufsw_2 has eleven cases at each corner:
 
 - A rising with C low and with C high, each with B low and with B high (four cases), and the same for B.
 - C rising while C_N falls, with A low and B high, and with A high and B low. Both outputs switch. These two cases give the arcs of C and of C_N with their ``when`` conditions.
+- C rising while C_N falls with A and B low. No output switches, and the case gives C's own energy (``when : "!A&!B"``).
+
+C must not change while A and B are high. During the crossover both challenge devices are only partly on, the tree loses to the precharge, and both outputs pulse low although their function stays 1. ``python3 benches/challenge_hazard.py`` runs that case over the grid: the dip is 1.1% of the supply at 18.6 ps and 1 fF at typ, 39% at 96.6 ps, and a full pulse (99.8%) from 329.4 ps. The PUF changes its challenge only while the chain is low, so the Liberty has no entry for it and the datasheet states the rule.
 
 A case's delay and slew tables are those of its slowest side state at each point, as signoff expects of an arc with no ``when``. Energy is the mean of the side states. A leakage deck takes the operating point of all eight legal states at once, one instance and supply each.
 
@@ -51,8 +54,9 @@ The kit's two slowest slews (1.263 and 2.507 ns) cannot be characterised. While 
 Measurement
 -----------
 
-- Delay is 50% of the input to 50% of the output. Slew is 20 to 80%. The output must cross 50% exactly once in its window and end within 2% of its rail, otherwise the run stops with the point named.
-- Energy of an edge is the supply's energy over the edge's window, less the supply's standing current at the end of the window times the window, less CV2/2 of each output that switched, as signoff's manual defines it. Where both outputs switch (the C cases), each output's internal power takes half. Energy is written under C and not again under C_N, so a power tool that sees both pins toggle does not count it twice.
+- Delay is 50% of the input, as recorded in the waveform, to 50% of the output. Slew is 20 to 80%, taken at the threshold crossings next to the 50% crossing. The output must cross 50% exactly once in its window and end within 2% of its rail, otherwise the run stops with the point named.
+- An output that should stand must start and end at its rail and move by less than half the supply. The command prints the largest such move at each corner (0.8% at typ and 1.1% at slow, both at 18.6 ps and 1 fF).
+- Energy of an edge is the supply's energy over the edge's window, less the supply's standing current at the end of the window times the window, less CV2/2 of each output that switched, as signoff's manual defines it. The standing current is the mean over the last 10% of the window, because ngspice's supply current alternates between time points in a settled tail and one sample moved an edge by up to 2.3 fJ at 100 fF. Where both outputs switch (the C cases), each output's internal power takes half. Energy is written under C and not again under C_N, so a power tool that sees both pins toggle does not count it twice.
 - Pin capacitance is the input source's charge over the swing, less its standing current, at 1 fF and the two fastest slews, averaged.
 - Leakage is given for each legal state. A held input's static current is the leakage of that state, so a held rail shows about 122 uW at typ. The cell's mean is dominated by these states.
 
@@ -71,17 +75,19 @@ The design review asked for one pin's energy from osmira.char beside signoff's f
      - signoff's ngspice (fJ)
      - difference
    * - typ
-     - -45.06
+     - -44.49
      - -44.87
-     - 0.4%
+     - 0.8%
    * - slow
-     - -40.73
+     - -38.39
      - -38.85
-     - 4.8%
+     - 1.2%
 
-The figures are negative because the held current belongs to the end state of the rising edge and is taken out over the whole window, including the time before the precharge turns on. At 100 fF the output rises slowly, so that time is long. At 1 fF the same sum is +6.0 fJ at typ.
+The figures are negative because the held current belongs to the end state of the rising edge and is taken out over the whole window, including the time before the precharge turns on. At 100 fF the output rises slowly, so that time is long. At 1 fF the same sum is +6.0 fJ at typ. Before the standing current was averaged over the tail, the slow figure was -40.73 fJ (4.8% off).
+
+C's own energy does not agree as well. With A and B low, our table gives 0.497 fJ (typ) and 0.402 fJ (slow) for a rise plus fall at 18.6 ps, and signoff's ngspice gives 1.303 and 1.027 fJ. The item passes only because signoff allows an input pin 0.25 of a 2 fF load's CV2 of slack. The energy charges the tree's inner nodes, whose voltage depends on the inputs before the change, so the two runs may start from different charges. We have not found which.
 
 Time
 ----
 
-The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 22 decks in 49 s on 8 workers (the ``char`` step of ``bash .ci/run`` on a clean clone, whose total was 152 s), and in 141.0 s with ``--jobs 2``, which stands for a 2-core CI machine. The Liberty written with 2 workers was identical to the committed one.
+The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 22 decks (24 since C's own energy was added) in 49 s on 8 workers (the ``char`` step of ``bash .ci/run`` on a clean clone, whose total was 152 s), and in 141.0 s with ``--jobs 2``, which stands for a 2-core CI machine. The Liberty written with 2 workers was identical to the committed one.

@@ -51,7 +51,7 @@ Severity is as the first review rated it.
      - Energy with only idle leakage subtracted. A held rail's 144 uW adds about 72 fJ to 10 to 15 fJ of switching energy, so signoff's energy comparison (factor 1.35) fails on every SRCMOS input.
      - medium
      - Energy as signoff defines it, less each end state's standing current. Held current is state-dependent leakage. One osm_pufsw_2 pin compared with signoff's figure.
-     - signoff's arcs check on osm_pufsw_2 at typ and slow: energy of Y_A and Y_B, and leakage of the held states (``A&!B&!C``, ``A&B&C``). Y_A's energy from B at 100 fF is -45.06 fJ in our Liberty against -44.87 fJ in signoff's ngspice at typ, and -40.73 against -38.85 fJ at slow (note Characterisation). tests/test_char.py: ``test_energy_hand_calculation``.
+     - signoff's arcs check on osm_pufsw_2 at typ and slow: energy of Y_A and Y_B, and leakage of the held states (``A&!B&!C``, ``A&B&C``). Y_A's energy from B at 100 fF is -44.49 fJ in our Liberty against -44.87 fJ in signoff's ngspice at typ, and -38.39 against -38.85 fJ at slow (note Characterisation). tests/test_char.py: ``test_energy_hand_calculation``.
    * - 8
      - osm_ro_1 oscillates with EN high, so the logic check never sees Y settle and fails at typ and slow.
      - medium

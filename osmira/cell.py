@@ -10,10 +10,18 @@ TIMING_LIBERTY = ROOT / "lib" / "osmira_typ_1p20V_25C.lib"
 
 
 def specify_delays(name, liberty=TIMING_LIBERTY):
-    """Path delays of the cell from the Liberty file, or {} when the file or the cell is not there yet."""
-    if not liberty.is_file():
+    """Path delays of the cell from the Liberty file.
+
+    A new cell has no Liberty until osmira.char has run on its extracted
+    layout, which this command draws, so its first model is written without
+    a specify block and the command says so; signoff's liberty check fails
+    on such a model.
+    """
+    text = liberty.read_text() if liberty.is_file() else ""
+    if f"cell ({name})" not in text:
+        print(f"osmira.cell: {liberty} has no {name}, so verilog/{name}.v gets no specify block", file=sys.stderr)
         return {}
-    return verilog.path_delays(liberty.read_text(), name, str(liberty))
+    return verilog.path_delays(text, name, str(liberty))
 
 USAGE = "python -m osmira.cell NAME [--param value ...] --out DIR"
 

@@ -118,10 +118,12 @@ def table(group):
     try:
         index_1 = numbers(group.attributes["index_1"][0])
         index_2 = numbers(group.attributes["index_2"][0])
-        flat = numbers(" ".join(group.attributes["values"]))
+        rows = [numbers(row) for row in group.attributes["values"]]
     except KeyError as missing:
         raise LibertyError(f"{group.kind}: no {missing}") from None
-    if len(index_1) < 2 or len(index_2) < 2 or len(flat) != len(index_1) * len(index_2):
-        raise LibertyError(f"{group.kind}: {len(flat)} values for a {len(index_1)} by {len(index_2)} grid")
-    rows = [flat[k * len(index_2):(k + 1) * len(index_2)] for k in range(len(index_1))]
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{group.kind}: {name} does not rise through at least two points")
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{group.kind}: values are not {len(index_1)} rows of {len(index_2)}")
     return Table(index_1, index_2, rows)

@@ -9,8 +9,8 @@ def path_delays(liberty_text, cell, where="liberty"):
     """{(input, output): (rise ns, fall ns)}, the largest over each pair's arcs at the specify point."""
     top = libread.parse(liberty_text, where)
     found = [group for group in top.all("cell") if group.name == cell]
-    if not found:
-        return {}
+    if len(found) != 1:
+        raise libread.LibertyError(f"{where}: {len(found)} cells named {cell}")
     delays = {}
     for pin in found[0].all("pin"):
         for timing in pin.all("timing"):

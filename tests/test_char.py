@@ -100,6 +100,23 @@ def test_edge_settled_limit(short, ok):
             measure.edge(found, "v(y)", VDD, True, 0, 4e-9, 0.5e-9, "case")
 
 
+@pytest.mark.parametrize("peak, ok", [(0.49, True), (0.51, False)])
+def test_dip_limit(peak, ok):
+    # Y stands high and dips to 1 - peak of the supply at 1 ns
+    found = waves([(0, VDD), (0.9e-9, VDD), (1e-9, VDD * (1 - peak)), (1.1e-9, VDD), (4e-9, VDD)])
+    if ok:
+        assert measure.dip(found, "v(y)", VDD, 0, 4e-9, "case") == pytest.approx(peak)
+    else:
+        with pytest.raises(measure.MeasureError, match="moves by"):
+            measure.dip(found, "v(y)", VDD, 0, 4e-9, "case")
+
+
+def test_dip_of_an_output_that_does_not_return_fails():
+    found = waves([(0, VDD), (1e-9, VDD), (1.1e-9, 0.3 * VDD), (4e-9, 0.3 * VDD)])
+    with pytest.raises(measure.MeasureError, match="should stand"):
+        measure.dip(found, "v(y)", VDD, 0, 4e-9, "case")
+
+
 @pytest.mark.parametrize("pairs", [[(1.0, 5.0), (2.0, 3.0)], [(2.0, 3.0), (1.0, 5.0)]])
 def test_slowest_in_both_orders(pairs):
     assert measure.slowest(pairs) == (2.0, 3.0)
@@ -174,7 +191,8 @@ def tables():
     arc = Arc("Y_A", "A", "positive_unate")
     return {
         "timing": {(arc, 1): (flat, flat), (arc, 0): (flat, flat)},
-        "power": {("Y_A", "A", 1): flat, ("Y_A", "A", 0): flat},
+        "power": {("Y_A", "A", "", 1): flat, ("Y_A", "A", "", 0): flat,
+                  ("C", None, "A&B", 1): flat, ("C", None, "A&B", 0): flat},
         "capacitance": {pin: (4e-15, 4.2e-15) for pin in CELLS["osm_pufsw_2"].inputs},
     }
 
@@ -194,6 +212,17 @@ def test_liberty_round_trip():
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(100)
     a = next(pin for pin in cell.all("pin") if pin.name == "A")
     assert float(a.attributes["capacitance"]) == pytest.approx(0.0041)
+
+
+def test_liberty_pin_power():
+    spec = CELLS["osm_pufsw_2"]
+    leakage = {tuple(state.items()): 1e-10 for state in spec.states}
+    cell = libread.parse(liberty.library(CORNERS["typ"], [(spec, tables(), leakage)], "test")).one("cell", "osm_pufsw_2")
+    pin = next(pin for pin in cell.all("pin") if pin.name == "C")
+    power = pin.one("internal_power")
+    assert power.attributes["when"] == "A&B"
+    # first column of the grid, in pJ: 1e-11, 2e-11, ... J
+    assert libread.numbers(power.one("rise_power").attributes["values"][0]) == pytest.approx([10, 20, 30, 40, 50])
 
 
 def test_table_interpolation_by_hand():

@@ -17,6 +17,9 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # output within this share of its rail at the end of each edge's window
 SETTLED = 0.02
 
+# an output that should stand may move by less than this share of the supply
+DIP = 0.5
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -51,6 +54,7 @@ class Case:
     held: dict = field(default_factory=dict)
     arcs: tuple = ()
     energy: tuple = ()         # (output, related) pairs that carry the edge's energy
+    quiet: str = ""            # when no output switches: the when of the toggled pin's own power
 
     @property
     def switching(self):
@@ -90,7 +94,15 @@ def _pufsw_cases():
             (Arc("Y_A", "C", up_a, when), Arc("Y_A", "C_N", down[up_a], when),
              Arc("Y_B", "C", up_b, when), Arc("Y_B", "C_N", down[up_b], when)),
             (("Y_A", "C"), ("Y_B", "C"))))
+    # with A and B low no output switches, and the energy is the pin's own;
+    # C must not change while A and B are high (benches/challenge_hazard.py)
+    cases.append(Case("C_a0_b0", ("C",), ("C_N",), {"A": 0, "B": 0}, quiet="!A&!B"))
     return tuple(cases)
+
+
+def challenge_hazard_case():
+    """C changing while A and B are high: both outputs should stand high."""
+    return Case("C_a1_b1", ("C",), ("C_N",), {"A": 1, "B": 1}, quiet="A&B")
 
 
 def _pufsw_states():

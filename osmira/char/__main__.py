@@ -147,6 +147,8 @@ def main(argv=None):
         tables, leakage = results[name]
         (out / f"{corner.library}.lib").write_text(library(corner, [(spec, tables, leakage)], command))
         print(f"wrote {out / (corner.library + '.lib')}")
+        for pin, (share, where) in sorted(tables["dip"].items()):
+            print(f"{name}: {pin} moves by at most {share:.1%} of the supply while it should stand ({where})")
     print(f"{args.cell}: {len(jobs)} decks, {time.monotonic() - started:.1f} s on {args.jobs} workers")
     return 0
 

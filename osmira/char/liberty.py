@@ -2,6 +2,7 @@ from . import LOADS_PF, MAX_CAPACITANCE_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS
 
 DELAY_TEMPLATE = "delay_5x5"
 POWER_TEMPLATE = "energy_5x5"
+PIN_POWER_TEMPLATE = "pin_energy_5"
 
 
 def _index(values):
@@ -18,6 +19,14 @@ def _table(kind, template, rows, scale, indent):
     body += [f'{pad}    "{line}"' + (", \\" if k < len(lines) - 1 else " \\") for k, line in enumerate(lines)]
     body += [f"{pad}  );", f"{pad}}}"]
     return body
+
+
+def _row(kind, values, scale, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({PIN_POWER_TEMPLATE}) {{",
+            f'{pad}  index_1 ("{_index(SLEWS_NS)}");',
+            f'{pad}  values ("{", ".join(f"{value * scale:.6g}" for value in values)}");',
+            f"{pad}}}"]
 
 
 def header(corner, command):
@@ -72,6 +81,10 @@ def header(corner, command):
         f'    index_1 ("{_index(SLEWS_NS)}");',
         f'    index_2 ("{_index(LOADS_PF)}");',
         "  }",
+        f"  power_lut_template ({PIN_POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{_index(SLEWS_NS)}");',
+        "  }",
     ]
 
 
@@ -109,17 +122,24 @@ def cell_group(cell, tables, leakage):
                                ("cell_fall", fall_delay), ("fall_transition", fall_slew)):
                 lines += _table(kind, DELAY_TEMPLATE, rows, 1e9, 8)
             lines.append("      }")
-        for related in sorted({related for output, related, _ in tables["power"] if output == pin}):
+        for related in sorted({related for owner, related, _, _ in tables["power"] if owner == pin}):
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
             for kind, rising in (("rise_power", 1), ("fall_power", 0)):
-                lines += _table(kind, POWER_TEMPLATE, tables["power"][pin, related, rising], 1e12, 8)
+                lines += _table(kind, POWER_TEMPLATE, tables["power"][pin, related, "", rising], 1e12, 8)
             lines.append("      }")
         lines.append("    }")
     for pin in cell.inputs:
         rise, fall = tables["capacitance"][pin]
         lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {SLEWS_NS[-1]:g};",
                   f"      capacitance : {(rise + fall) / 2 * 1e12:.6g};",
-                  f"      rise_capacitance : {rise * 1e12:.6g};", f"      fall_capacitance : {fall * 1e12:.6g};", "    }"]
+                  f"      rise_capacitance : {rise * 1e12:.6g};", f"      fall_capacitance : {fall * 1e12:.6g};"]
+        # the pin's own energy where no output switches, at the lightest load
+        for when in sorted({when for owner, related, when, _ in tables["power"] if owner == pin and related is None}):
+            lines += ["      internal_power () {", f'        when : "{when}";']
+            for kind, rising in (("rise_power", 1), ("fall_power", 0)):
+                lines += _row(kind, [row[0] for row in tables["power"][pin, None, when, rising]], 1e12, 8)
+            lines.append("      }")
+        lines.append("    }")
     lines.append("  }")
     return lines
 

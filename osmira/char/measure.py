@@ -1,7 +1,10 @@
 import math
 from dataclasses import dataclass
 
-from . import DELAY_LEVEL, SETTLED, SLEW_HIGH, SLEW_LOW
+from . import DELAY_LEVEL, DIP, SETTLED, SLEW_HIGH, SLEW_LOW
+
+# share of an edge's window at its end that gives the standing current
+TAIL = 0.1
 
 
 class MeasureError(Exception):
@@ -59,6 +62,22 @@ def crossing(time, volts, level, rising, after, before=math.inf):
     return None
 
 
+def last_crossing(time, volts, level, rising, after, before):
+    """Last time in [after, before] at which volts crosses level in the given sense, or None."""
+    for k in range(len(time) - 1, 0, -1):
+        if time[k - 1] > before:
+            continue
+        if time[k] < after:
+            break
+        low, high = volts[k - 1], volts[k]
+        crossed = low < level <= high if rising else low > level >= high
+        if crossed:
+            at = time[k - 1] + (time[k] - time[k - 1]) * (level - low) / (high - low)
+            if after <= at <= before:
+                return at
+    return None
+
+
 def crossings(time, volts, level, after, before):
     """Count of crossings of level in either sense within [after, before)."""
     count = 0
@@ -110,30 +129,57 @@ def edge(waves, pin, vdd, rising, start, stop, reference, label):
     target = vdd if rising else 0.0
     if abs(end - target) > SETTLED * vdd:
         raise MeasureError(f"{label}: {pin} ends at {end:.4g} V, not settled at {target:g} V")
+    # the slew thresholds next to the 50% crossing, so a bump earlier in the
+    # window that passes one threshold does not stretch the slew
     first, second = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
-    low = crossing(time, volts, first * vdd, rising, start, stop)
-    high = crossing(time, volts, second * vdd, rising, start, stop)
+    low = last_crossing(time, volts, first * vdd, rising, start, middle)
+    high = crossing(time, volts, second * vdd, rising, middle, stop)
     if low is None or high is None:
         raise MeasureError(f"{label}: {pin} slew thresholds not crossed")
     return middle - reference, high - low
 
 
+def standing(time, values, start, stop):
+    """Mean over the last TAIL of [start, stop]. ngspice's current alternates
+    from one time point to the next in a settled tail, so one sample is not
+    the standing current."""
+    tail = stop - TAIL * (stop - start)
+    return integral(time, values, tail, stop) / (stop - tail)
+
+
+def dip(waves, pin, vdd, start, stop, label):
+    """Largest move, as a share of the supply, of an output that should stand in [start, stop].
+
+    It must start and end at a rail and never move by DIP or more, which would
+    be a glitch that a following cell takes for an edge.
+    """
+    time, volts = waves.time, waves[pin]
+    first, last = value_at(time, volts, start), value_at(time, volts, stop)
+    level = vdd if first > vdd / 2 else 0.0
+    if abs(first - level) > SETTLED * vdd or abs(last - level) > SETTLED * vdd:
+        raise MeasureError(f"{label}: {pin} should stand at {level:g} V but goes from {first:.4g} to {last:.4g} V")
+    moved = max(abs(v - level) for t, v in zip(time, volts) if start <= t <= stop) / vdd
+    if moved >= DIP:
+        raise MeasureError(f"{label}: {pin} should stand at {level:g} V but moves by {moved:.0%} of the supply")
+    return moved
+
+
 def energy(waves, supply, vdd, start, stop):
-    """Energy the supply delivers over [start, stop], less its current at stop.
+    """Energy the supply delivers over [start, stop], less its standing current at the end.
 
     i(v) in ngspice is the current into the source's positive node, so a
     supply that delivers shows negative current.
     """
     delivered = [-value for value in waves[supply]]
-    standing = value_at(waves.time, delivered, stop)
-    return vdd * (integral(waves.time, delivered, start, stop) - standing * (stop - start))
+    rest = standing(waves.time, delivered, start, stop)
+    return vdd * (integral(waves.time, delivered, start, stop) - rest * (stop - start))
 
 
 def charge(waves, source, start, stop):
-    """Charge that an input source delivers over [start, stop], less its current at stop."""
+    """Charge that an input source delivers over [start, stop], less its standing current at the end."""
     delivered = [-value for value in waves[source]]
-    standing = value_at(waves.time, delivered, stop)
-    return integral(waves.time, delivered, start, stop) - standing * (stop - start)
+    rest = standing(waves.time, delivered, start, stop)
+    return integral(waves.time, delivered, start, stop) - rest * (stop - start)
 
 
 def slowest(candidates):

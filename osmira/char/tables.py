@@ -1,8 +1,8 @@
 from collections import defaultdict
 
-from . import LOADS_PF, SLEWS_NS
-from .decks import points, ramp_ns
-from .measure import MeasureError, charge, edge, energy, read_wrdata, slowest
+from . import DELAY_LEVEL, LOADS_PF, SLEWS_NS
+from .decks import points
+from .measure import MeasureError, charge, crossing, dip, edge, energy, read_wrdata, slowest
 
 
 def probe_names(cell, case):
@@ -11,26 +11,36 @@ def probe_names(cell, case):
 
 
 def measure_point(cell, case, corner, point, text):
-    """{"timing": {(arc, edge): (delay s, slew s)}, "energy": {(output, related, edge): J}, "charge": {(pin, edge): C}}."""
+    """{"timing": {(arc, edge): (delay s, slew s)}, "energy": {(pin, related, when, edge): J},
+    "charge": {(pin, edge): C}, "dip": {(output, edge): share of the supply}}."""
     index, slew, load, start, window = point
     label = f"{case.name} {corner.name} point {index}"
     waves = read_wrdata(text, probe_names(cell, case), label)
-    vdd, ramp = corner.vdd, ramp_ns(slew) * 1e-9
+    vdd = corner.vdd
     start, window, load = start * 1e-9, window * 1e-9, load * 1e-12
-    found = {"timing": {}, "energy": {}, "charge": {}}
+    found = {"timing": {}, "energy": {}, "charge": {}, "dip": {}}
     windows = ((1, start, start + window), (0, start + window, start + 2 * window))
     for toggled_rises, low, high in windows:
-        reference = low + ramp / 2
         outputs = {}
         for arc in case.arcs:
             related_rises = toggled_rises if arc.related in case.toggled else not toggled_rises
             rising = related_rises == (arc.sense == "positive_unate")
+            # delay from the input as recorded, not as the deck meant to drive it
+            reference = crossing(waves.time, waves[f"v({arc.related.lower()})"], DELAY_LEVEL * vdd, related_rises, low, high)
+            if reference is None:
+                raise MeasureError(f"{label}: {arc.related} has no {'rising' if related_rises else 'falling'} edge")
             outputs[arc.output] = rising
             found["timing"][arc, int(rising)] = edge(
                 waves, f"v({arc.output.lower()})", vdd, rising, low, high, reference, label)
         drawn = energy(waves, "i(vvdd)", vdd, low, high) - len(outputs) * load * vdd * vdd / 2
         for output, related in case.energy:
-            found["energy"][output, related, int(outputs[output])] = drawn / len(case.energy)
+            found["energy"][output, related, "", int(outputs[output])] = drawn / len(case.energy)
+        for pin in cell.outputs:
+            if pin not in outputs:
+                found["dip"][pin, int(toggled_rises)] = dip(waves, f"v({pin.lower()})", vdd, low, high, label)
+        if case.quiet:
+            for pin in case.toggled:
+                found["energy"][pin, None, case.quiet, int(toggled_rises)] = drawn
         for pin in (*case.toggled, *case.inverse):
             rises = toggled_rises if pin in case.toggled else not toggled_rises
             found["charge"][pin, int(rises)] = abs(charge(waves, f"i(v{pin.lower()})", low, high))
@@ -45,6 +55,7 @@ def collect(cell, corner, measured):
     two fastest slews.
     """
     grid = points(corner)
+    tables_dip = {}
     timing = defaultdict(lambda: defaultdict(list))
     power = defaultdict(lambda: defaultdict(list))
     charges = defaultdict(list)
@@ -58,11 +69,14 @@ def collect(cell, corner, measured):
                 timing[arc, rising][index].append(pair)
             for key, joules in row["energy"].items():
                 power[key][index].append(joules)
+            for (pin, _), share in row["dip"].items():
+                if share > tables_dip.get(pin, (0, ""))[0]:
+                    tables_dip[pin] = (share, f"{case.name} {corner.name} slew {slew} ns load {load * 1e3:g} fF")
             if load == LOADS_PF[0] and slew in SLEWS_NS[:2]:
                 for (pin, rising), coulombs in row["charge"].items():
                     charges[pin, rising].append(coulombs / corner.vdd)
     shape = (len(SLEWS_NS), len(LOADS_PF))
-    tables = {"timing": {}, "power": {}, "capacitance": {}}
+    tables = {"timing": {}, "power": {}, "capacitance": {}, "dip": tables_dip}
     for (arc, rising), by_point in timing.items():
         pairs = [slowest(by_point[index]) for index in range(shape[0] * shape[1])]
         tables["timing"][arc, rising] = (_grid([p[0] for p in pairs], shape), _grid([p[1] for p in pairs], shape))
