@@ -90,4 +90,4 @@ C's own energy does not agree as well. With A and B low, our table gives 0.497 f
 Time
 ----
 
-The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 22 decks (24 since C's own energy was added) in 49 s on 8 workers (the ``char`` step of ``bash .ci/run`` on a clean clone, whose total was 152 s), and in 141.0 s with ``--jobs 2``, which stands for a 2-core CI machine. The Liberty written with 2 workers was identical to the committed one.
+The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 24 decks in 51 s on 8 workers (the ``char`` step of ``bash .ci/run`` on a clean clone, whose total was 178 s), and in 169.1 s with ``--jobs 2``, as a 2-core CI machine would run it. Measuring the 550 waveforms takes about 5 s of that. The Liberty written with 2 workers was identical to the committed one.
