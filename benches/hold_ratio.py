@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -92,25 +91,6 @@ class Reading:
 
 # NETLIST
 
-def subckt(text, cell):
-    """Port names and the set of net names (lower case) of one .subckt."""
-    lines = text.replace("\n+", " ").splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line.strip(), re.I)]
-    if len(starts) != 1:
-        raise BenchError(f"{cell}: {len(starts)} .subckt definitions in the netlist")
-    header = lines[starts[0]].split()
-    ports = [word for word in header[2:] if "=" not in word]
-    nets = {port.lower() for port in ports}
-    for line in lines[starts[0] + 1:]:
-        words = line.split()
-        if words and words[0].lower() == ".ends":
-            return ports, nets
-        if words and not line.lstrip().startswith("*"):
-            nets.update(word.lower() for word in words[1:] if "=" not in word)
-    raise BenchError(f"{cell}: .subckt has no .ends")
-
-
 def check_cell(cell, ports, nets):
     upper = {port.upper() for port in ports}
     for port in (*SUPPLIES, *cell.inputs):
@@ -183,12 +163,6 @@ def deck(point, ports, holds, netlist, header=None):
 
 def read(text, point, holds):
     names = [f"{kind}_{index}" for index in range(len(holds)) for kind in ("held", "low", "high")]
-
-    # spice.figures reads past a line break, so a name left without its value
-    # would take the first word of the next line.
-    for name in re.findall(r"^\s*(\w+)\s*=[ \t]*$", text, flags=re.M):
-        if name in names:
-            raise BenchError(f"{point.label}: {name} is not a number on its own line")
     try:
         figures = spice.figures(text, names, point.label)
     except spice.SpiceError as error:
@@ -224,7 +198,10 @@ def ports_of(cell, netlist):
         text = Path(netlist).read_text()
     except OSError as error:
         raise BenchError(f"netlist {netlist}: {error.strerror}") from None
-    ports, nets = subckt(text, cell.name)
+    try:
+        ports, nets = spice.subckt(text, cell.name)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     check_cell(cell, ports, nets)
     return ports
 

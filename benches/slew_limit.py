@@ -22,18 +22,14 @@ LIGHT, HEAVY = 0.001, 0.1
 WORKERS = 2
 
 
-def grid(slews):
-    """Swap the characteriser's slew and load grid for this study's."""
-    decks.SLEWS_NS, decks.LOADS_PF = tuple(slews), (LIGHT, HEAVY)
-
-
-def run_case(spec, port_order, case, corner, folder):
+def run_case(spec, port_order, case, corner, folder, slews):
     """[(slew, load, None or the reason the point is not clean)]."""
+    grid = decks.points(corner, slews, (LIGHT, HEAVY))
     path = folder / f"{case.name}.{corner.name}.sp"
-    path.write_text(decks.case_deck(spec, port_order, case, corner, NETLIST.name))
+    path.write_text(decks.case_deck(spec, port_order, case, corner, NETLIST.name, grid))
     run_deck(path)
     found = []
-    for point in decks.points(corner):
+    for point in grid:
         text = (folder / f"{case.name}.{corner.name}.p{point[0]}.txt").read_text()
         try:
             tables.measure_point(spec, case, corner, point, text)
@@ -56,7 +52,6 @@ def main(argv=None):
     parser.add_argument("--slews", default="0.6408,0.8,0.9,1.0,1.263")
     args = parser.parse_args(argv)
     slews = [float(value) for value in args.slews.split(",")]
-    grid(slews)
     spec = CELLS["osm_pufsw_2"]
     try:
         port_order = ports(NETLIST, spec.name)
@@ -69,7 +64,7 @@ def main(argv=None):
         shutil.copy(spice.spiceinit(), folder / ".spiceinit")
         jobs = [(case, CORNERS[name]) for name in args.corner.split(",") for case in spec.cases]
         with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda job: run_case(spec, port_order, *job, folder), jobs))
+            results = list(pool.map(lambda job: run_case(spec, port_order, *job, folder, slews), jobs))
     rows = []
     for (case, corner), found in zip(jobs, results):
         for slew, load, reason in found:

@@ -17,11 +17,12 @@ def specify_delays(name, liberty=TIMING_LIBERTY):
     a specify block and the command says so; signoff's liberty check fails
     on such a model.
     """
-    text = liberty.read_text() if liberty.is_file() else ""
-    if f"cell ({name})" not in text:
+    top = libread.parse(liberty.read_text(), str(liberty)) if liberty.is_file() else None
+    found = [cell for cell in top.all("cell") if cell.name == name] if top else []
+    if not found:
         print(f"osmira.cell: {liberty} has no {name}, so verilog/{name}.v gets no specify block", file=sys.stderr)
         return {}
-    return verilog.path_delays(text, name, str(liberty))
+    return verilog.cell_delays(top.one("cell", name))
 
 USAGE = "python -m osmira.cell NAME [--param value ...] --out DIR"
 

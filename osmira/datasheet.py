@@ -26,26 +26,16 @@ class DatasheetError(Exception):
 
 def _cell(path, name):
     try:
-        top = libread.parse(Path(path).read_text(), str(path))
+        text = Path(path).read_text()
     except OSError as err:
         raise DatasheetError(f"cannot read {path}: {err}") from None
-    found = [group for group in top.all("cell") if group.name == name]
-    if len(found) != 1:
-        raise DatasheetError(f"{path} has {len(found)} cells named {name}")
-    return found[0]
-
-
-def _pin(cell, name):
-    found = [pin for pin in cell.all("pin") if pin.name == name]
-    if len(found) != 1:
-        raise DatasheetError(f"{cell.name} has {len(found)} pins named {name}")
-    return found[0]
+    return libread.parse(text, str(path)).one("cell", name)
 
 
 def arc_figures(cell, output, related, when=None):
     """(rise delay, fall delay, rise slew, fall slew) in ps at the comparison point; the largest over matching arcs."""
     found = []
-    for timing in _pin(cell, output).all("timing"):
+    for timing in cell.one("pin", output).all("timing"):
         if timing.attributes.get("related_pin") != related:
             continue
         if when is not None and timing.attributes.get("when") != when:
@@ -59,7 +49,7 @@ def arc_figures(cell, output, related, when=None):
 
 def energy_figure(cell, output, related, slew=SLEW_NS):
     """Rise plus fall internal energy in fJ at the given slew and the comparison load."""
-    for power in _pin(cell, output).all("internal_power"):
+    for power in cell.one("pin", output).all("internal_power"):
         if power.attributes.get("related_pin") == related:
             return sum(libread.table(power.one(kind)).at(slew, LOAD_PF) for kind in ("rise_power", "fall_power")) * 1e3
     raise DatasheetError(f"{cell.name} has no internal power from {related} on {output}")
@@ -118,7 +108,7 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         "     - capacitance, typ (fF)",
     ]
     for pin in ("A", "B", "C", "C_N", "Y_A", "Y_B"):
-        group = _pin(ours["typ"], pin)
+        group = ours["typ"].one("pin", pin)
         direction = group.attributes.get("direction", "")
         function = group.attributes.get("function") or PIN_ROLES[pin]
         capacitance = group.attributes.get("capacitance")

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -25,6 +26,17 @@ def spiceinit():
     return path
 
 
+def place_spiceinit(folder):
+    """Put the kit's .spiceinit in folder. Decks that share a folder run at
+    once, so an existing copy is left alone and a new one appears whole."""
+    source, target = spiceinit(), Path(folder) / ".spiceinit"
+    if target.is_file() and target.read_bytes() == source.read_bytes():
+        return
+    partial = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    shutil.copy(source, partial)
+    os.replace(partial, target)
+
+
 def run(deck, name="deck", folder=None):
     """ngspice -b on the deck text in folder (a fresh temporary one if None); returns stdout.
 
@@ -39,7 +51,7 @@ def run(deck, name="deck", folder=None):
     folder = Path(tempfile.mkdtemp(prefix="osmira-")) if own else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        shutil.copy(spiceinit(), folder / ".spiceinit")
+        place_spiceinit(folder)
         (folder / f"{name}.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                                 env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -49,7 +61,7 @@ def run(deck, name="deck", folder=None):
             shutil.rmtree(folder, ignore_errors=True)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}")
-    if re.search(r"^\s*(Error|.*simulation\(s\) aborted)", result.stdout + result.stderr, re.M | re.I):
+    if re.search(r"^\s*Error\b|simulation\(s\) aborted|measure .* failed", result.stdout + result.stderr, re.M | re.I):
         raise SpiceError(f"{name}: ngspice reported an error")
     return result.stdout
 
@@ -68,3 +80,22 @@ def figures(text, names, label="deck"):
     if missing:
         raise SpiceError(f"{label}: {', '.join(missing)} not printed (a measure that did not trigger?)")
     return found
+
+
+def subckt(text, cell):
+    """Port names and the set of net names (lower case) of one .subckt."""
+    lines = text.replace("\n+", " ").splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line.strip(), re.I)]
+    if len(starts) != 1:
+        raise SpiceError(f"{cell}: {len(starts)} .subckt definitions in the netlist")
+    header = lines[starts[0]].split()
+    ports = [word for word in header[2:] if "=" not in word]
+    nets = {port.lower() for port in ports}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            return ports, nets
+        if words and not line.lstrip().startswith("*"):
+            nets.update(word.lower() for word in words[1:] if "=" not in word)
+    raise SpiceError(f"{cell}: .subckt has no .ends")

@@ -7,16 +7,16 @@ SPECIFY_LOAD_PF = 0.006
 
 def path_delays(liberty_text, cell, where="liberty"):
     """{(input, output): (rise ns, fall ns)}, the largest over each pair's arcs at the specify point."""
-    top = libread.parse(liberty_text, where)
-    found = [group for group in top.all("cell") if group.name == cell]
-    if len(found) != 1:
-        raise libread.LibertyError(f"{where}: {len(found)} cells named {cell}")
+    return cell_delays(libread.parse(liberty_text, where).one("cell", cell))
+
+
+def cell_delays(cell):
     delays = {}
-    for pin in found[0].all("pin"):
+    for pin in cell.all("pin"):
         for timing in pin.all("timing"):
             related = timing.attributes.get("related_pin")
             if not related:
-                raise libread.LibertyError(f"{where}: {cell} {pin.name} has a timing group with no related_pin")
+                raise libread.LibertyError(f"{cell.name} {pin.name} has a timing group with no related_pin")
             pair = []
             for kind in ("cell_rise", "cell_fall"):
                 value = libread.table(timing.one(kind)).at(SPECIFY_SLEW_NS, SPECIFY_LOAD_PF)

@@ -54,7 +54,7 @@ def test_read_good_output():
     ("missing.out", "held_2 not printed"),
     ("empty.out", "not printed"),
     ("nan.out", "not a number"),
-    ("split.out", "not a number"),
+    ("split.out", "held_1 not printed"),
     ("twice.out", "printed twice"),
     ("unsettled.out", "moved 5.00 mV"),
     ("outside.out", "outside the supply"),
@@ -163,9 +163,10 @@ def test_against_schematic(netlist):
     assert extracted.fraction == pytest.approx(0.2579, abs=0.002)
 
 
-def test_crossed_state_against_hand_deck(netlist, tmp_path):
-    # B & C at ff, -40 C, under a header of another corner, against an operating
-    # point by hand, so a swapped node, a lost corner or a doubled figure shows.
+def test_crossed_state_against_a_second_deck(netlist, tmp_path):
+    # B & C at ff, -40 C, under a header of another corner, against the operating
+    # point of crossed_b.sp, a deck written apart from the bench, so a swapped
+    # node, a lost corner or a doubled figure shows.
     point = hold_ratio.Point(PUFSW, "ff", -40, 1.32)
     ports = hold_ratio.ports_of(PUFSW, netlist)
     [bench] = hold_ratio.run(point, netlist, ports, header=CASES / "header.spice", holds=one_state("B & C"))

@@ -28,3 +28,31 @@ def test_run_reports_an_ngspice_error():
     deck = "broken\nr1 a 0 {nothing}\n.control\nset num_threads=1\nop\nquit\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(deck, "broken")
+
+
+def test_spiceinit_in_place_is_left_alone(tmp_path):
+    spice.place_spiceinit(tmp_path)
+    target = tmp_path / ".spiceinit"
+    inode = target.stat().st_ino
+    spice.place_spiceinit(tmp_path)
+    assert target.stat().st_ino == inode
+
+
+def test_stale_spiceinit_is_replaced(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=nokit\n")
+    spice.place_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_bytes() == spice.spiceinit().read_bytes()
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_subckt_ports_and_nets():
+    text = ".subckt cell A B\n+ Y VDD\nm1 Y A n1 VSS nmos w=1u\n.ends\n"
+    ports, nets = spice.subckt(text, "cell")
+    assert ports == ["A", "B", "Y", "VDD"] and "n1" in nets
+
+
+@pytest.mark.parametrize("text", [".subckt other A\n.ends\n", ".subckt cell A\n.ends\n.subckt cell A\n.ends\n",
+                                  ".subckt cell A\nm1 A A A A nmos\n"])
+def test_subckt_missing_twice_or_open_fails(text):
+    with pytest.raises(spice.SpiceError):
+        spice.subckt(text, "cell")

@@ -1,6 +1,6 @@
 import argparse
+import dataclasses
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -37,10 +37,10 @@ def extract(cell, root):
 def ports(netlist, cell):
     if not netlist.is_file():
         raise CharError(f"no extracted netlist {netlist}")
-    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not found:
-        raise CharError(f"{netlist} has no .subckt {cell}")
-    return found.group(1).split()
+    try:
+        return spice.subckt(netlist.read_text(), cell)[0]
+    except spice.SpiceError as err:
+        raise CharError(f"{netlist}: {err}") from None
 
 
 def write_decks(spec, port_order, netlist, corners, folder):
@@ -62,15 +62,11 @@ def write_decks(spec, port_order, netlist, corners, folder):
 
 
 def run_deck(path):
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    path.with_suffix(".out").write_text(log)
-    if result.returncode != 0:
-        raise CharError(f"{path.name}: ngspice exited {result.returncode}; see {path.with_suffix('.out')}")
-    if re.search(r"^\s*Error\b|simulation\(s\) aborted|measure .* failed", log, re.M | re.I):
-        raise CharError(f"{path.name}: ngspice reported an error; see {path.with_suffix('.out')}")
-    return log
+    """Run a written deck in its folder; its log goes beside it as NAME.out."""
+    try:
+        return spice.run(path.read_text(), path.stem, path.parent)
+    except spice.SpiceError as err:
+        raise CharError(f"{err}; see {path.with_suffix('.out')}") from None
 
 
 def characterise(spec, port_order, jobs, workers):
@@ -129,7 +125,7 @@ def main(argv=None):
         if missing:
             raise CharError(f"{netlist} lacks ports {', '.join(missing)}")
         area = cell_area(args.cell, root / "lef")
-        spec = type(spec)(**{**spec.__dict__, "area": area})
+        spec = dataclasses.replace(spec, area=area)
         corners = [CORNERS[name] for name in names]
         folder = root / args.out / args.cell
         if folder.exists():

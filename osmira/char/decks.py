@@ -17,12 +17,12 @@ def window_ns(corner, slew, load):
     return ramp_ns(slew) + scale * (0.4 + 45.0 * load)
 
 
-def points(corner):
+def points(corner, slews=SLEWS_NS, loads=LOADS_PF):
     """[(index, slew ns, load pF, start ns, window ns)] of the grid, slew major."""
     found = []
-    for i, slew in enumerate(SLEWS_NS):
-        for j, load in enumerate(LOADS_PF):
-            found.append((i * len(LOADS_PF) + j, slew, load, 0.05, window_ns(corner, slew, load)))
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            found.append((i * len(loads) + j, slew, load, 0.05, window_ns(corner, slew, load)))
     return found
 
 
@@ -38,7 +38,7 @@ def _pwl(name, pin, rising_first, held_level=None):
             f"{{t0+win}} {high} {{t0+win+ramp}} {low})")
 
 
-def case_deck(cell, ports, case, corner, netlist_name):
+def case_deck(cell, ports, case, corner, netlist_name, grid=None):
     """One self-contained ngspice deck: the case over the whole grid, one tran a point."""
     inputs = [port for port in ports if port in cell.inputs]
     probes = [f"v({node(pin)})" for pin in (*case.toggled, *case.inverse, *cell.outputs)]
@@ -62,7 +62,7 @@ def case_deck(cell, ports, case, corner, netlist_name):
     lines.append(f"xdut {' '.join(node(port) for port in ports)} {cell.name}")
     lines += [f"c{node(pin)} {node(pin)} 0 {{cload}}" for pin in cell.outputs]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
-    for index, slew, load, start, window in points(corner):
+    for index, slew, load, start, window in grid or points(corner):
         stop = start + 2 * window + ramp_ns(slew)
         step = max(FINE_STEP_PS * 1e-3, 2 * window / STEPS_A_WINDOW)
         lines += [
