@@ -3,7 +3,7 @@ CELLS = osm_pufsw_2
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:
-.PHONY: all test install unit cells char datasheets views signoff area pending
+.PHONY: all test install unit cells char datasheets views block race demo-bench signoff area pending
 
 # each step prints its wall time for CI
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) || exit 1; \
@@ -14,6 +14,8 @@ all:
 	$(call step,cells)
 	$(call step,char)
 	$(call step,datasheets)
+	$(call step,block)
+	$(call step,race)
 	$(call step,signoff)
 	$(call step,area)
 
@@ -23,6 +25,8 @@ test:
 	$(call step,cells)
 	$(call step,char)
 	$(call step,datasheets)
+	$(call step,block)
+	$(call step,race)
 	$(call step,signoff)
 	$(call step,area)
 
@@ -61,6 +65,40 @@ views: install
 		cp build/verilog/$$cell.v verilog/; \
 		$(PYTHON) -m osmira.datasheet $$cell --out doc/datasheets; \
 	done
+
+# DEMO BLOCK
+# ORFS places and routes blocks/demo from the committed LEF and Liberty and
+# the GDS that make cells writes; signoff's routed check reads its odb and GDS.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK = build/block
+
+block: cells
+	rm -rf $(BLOCK)/logs $(BLOCK)/objects $(BLOCK)/reports $(BLOCK)/results
+	mkdir -p $(BLOCK)
+	$(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/blocks/demo/config.mk > $(BLOCK)/flow.out 2>&1 \
+		|| { tail -n 40 $(BLOCK)/flow.out; exit 1; }
+	@sed -n '/^Log  *Elapsed/,/^Total/p' $(BLOCK)/flow.out
+
+# arrival difference of the routed rails, from the block's own parasitics
+race: install
+	$(PYTHON) benches/routed_race.py --corner typ,slow
+
+# Icarus runs the block's bench on the netlist, our cell model and the kit's
+# flop models. -gspecify is needed: the cell's path delays hold the rails past
+# the capture edge, which is also the edge at which race0 falls.
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+DEMO_BENCH = build/demo_bench
+
+demo-bench:
+	mkdir -p $(DEMO_BENCH)
+	iverilog -g2012 -gspecify -s osm_demo_tb -o $(DEMO_BENCH)/osm_demo_tb.vvp \
+		blocks/demo/osm_demo_tb.v blocks/demo/osm_demo.v verilog/osm_pufsw_2.v \
+		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v \
+		2> $(DEMO_BENCH)/iverilog.log || { cat $(DEMO_BENCH)/iverilog.log; exit 1; }
+	vvp -n $(DEMO_BENCH)/osm_demo_tb.vvp > $(DEMO_BENCH)/osm_demo_tb.out 2>&1; status=$$?; \
+		cat $(DEMO_BENCH)/osm_demo_tb.out; test $$status -eq 0
+	@grep -Eq '^osm_demo_tb: PASS [0-9]+ checks$$' $(DEMO_BENCH)/osm_demo_tb.out
 
 # SIGN-OFF
 signoff:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
+The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow, and the demo block routes it with kit flops and passes DRC and LVS. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
 
 First review
 ------------
@@ -26,7 +26,7 @@ Severity is as the first review rated it.
      - PUF stages joined by routed nets. At about 0.17 fF/um and 3 ps/fF, 2 um of route difference uses a stage's whole 1 ps, so responses follow the router and repeat from die to die.
      - high
      - Eight stages and the arbiter abut in the slice osm_puf8, with drawn, mirrored wires of equal length, placed as one instance.
-     - Pending: ``todo:block:osm_puf8``, ``osmira:spec:puf_chain`` (on the slice's extraction).
+     - Routed race of the demo block on its extracted parasitics (``python3 benches/routed_race.py``, note Demo block): routing alone puts rail B 15.1 ps behind rail A at typ and 23.3 ps at slow on the all-straight challenge, 4.4 and 2.1 ps on the all-crossed and alternating ones at typ. A Liberty walk of the same paths agrees within 4%. tests/test_routed_race.py. Pending: ``todo:block:osm_puf8``, ``osmira:spec:puf_chain`` (on the slice's extraction).
    * - 3
      - Offsets as large as the random signal. 1 ps a stage and 1 ps at the arbiter give 9 ps against about 4.4 ps of mismatch sigma over eight stages, so most chips answer alike. arb_race at 5 ps skew tested outside the band of most real races.
      - high
@@ -46,7 +46,7 @@ Severity is as the first review rated it.
      - About 1.9 mA held at the decision drops about 6 mV a rail on Metal1 followpins with straps 75.6 um apart, 12 mV across the supply against a 10 mV sensor lead. The PUF middle rail carries 2.2 to 3.8 mA/um against 1 mA/um.
      - medium
      - tdly chain in the XOR3 tree's rows, straps over SRCMOS rows, PUF evaluated at low duty, average rail current in the datasheets, block IR check at held currents counted inside the lead.
-     - Pending: ``todo:block:demo``, ``todo:block:demo_ir``, ``osmira:routed``.
+     - The demo block is routed on the platform's grid (note Demo block). Pending: ``todo:block:demo_grid``, ``todo:block:demo_ir``, ``todo:block:demo``.
    * - 7
      - Energy with only idle leakage subtracted. A held rail's 144 uW adds about 72 fJ to 10 to 15 fJ of switching energy, so signoff's energy comparison (factor 1.35) fails on every SRCMOS input.
      - medium
@@ -150,8 +150,8 @@ The architecture asks for the two racing halves to be mirror images about the VD
    * - 6
      - The platform's power grid drops via stacks from Metal1 rails to its straps. Where a strap crosses the cell, a stack on the VDD rail meets the challenge crossing or a data strap.
      - low
-     - Not fixed yet. The block's straps must avoid x = 1.45 to 3.35 um of each osm_pufsw_2, or the grid must skip those stacks.
-     - Rule written into pending row ``todo:block:demo``.
+     - After detailed placement, ``blocks/demo/straps.tcl`` moves each cell with Metal2 or higher shapes along its row until no grid via lies within 0.21 um of them, and makes it FIRM.
+     - tests/test_straps.py. In a copy of the flow with stage0 placed under the VDD strap, routed failed (C, C_N and race0 on VDD in LVS, two M2.b markers); with the hook stage0 moved 2.4 um and routed passed (note Demo block). Routed in ``signoff run`` on osm_demo. The slice's own crossings are noted in pending ``todo:block:osm_puf8``.
    * - 7
      - A data input launched alone couples into the other rail's node through the node-to-drive Metal1 over its gate (0.139 fF against 0.027 fF), so a straight and a crossed path timed one at a time differed by 0.48 ps.
      - low

@@ -10,6 +10,8 @@ We need the following on PATH or installed:
 
 - the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`
 - KLayout, Magic, netgen and ngspice
+- OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, for the demo block
+- Icarus Verilog (iverilog and vvp), for the block's testbench
 - `signoff`, the sign-off command
 - Python 3.11 or newer and GNU make
 
@@ -23,7 +25,7 @@ On a fresh machine with the tools above, one command builds every cell and signs
 make
 ```
 
-and one command passes the tests (unit tests, cells, characterisation, datasheets, sign-off and the area table):
+and one command passes the tests (unit tests with the block's testbench, cells, characterisation, datasheets, the demo block's flow, its routed race, sign-off and the area table):
 
 ```
 make test
@@ -39,6 +41,8 @@ Sign-off runs two of our benches: benches/hold_ratio.py (held precharge node ove
 | `python3 benches/sizing_study.py` | hold margin, pulse width, held current, delay and area of candidate rail sizings |
 | `python3 benches/pufsw_chain.py` | skew of the two rails after one and eight extracted osm_pufsw_2 stages |
 | `python3 benches/slew_limit.py` | the largest input slew at which osm_pufsw_2 gives one clean edge |
+
+The demo block in blocks/demo is placed and routed by `make block` (OpenROAD-flow-scripts, into build/block), and sign-off's routed check reads its odb and GDS. `make demo-bench` runs its Icarus testbench, and `make race` (`python3 benches/routed_race.py`) prints the arrival difference of the two routed rails for three challenges from the block's extracted parasitics. The note doc/block.rst describes the block, its flow and its figures.
 
 The extracted benches read build/extracted/osm_pufsw_2.spice, written by `signoff extract signoff/osmira.toml osm_pufsw_2`.
 
