@@ -77,9 +77,11 @@ detailed placer places the four stages as multi-height cells on them.
 * The power grid is the platform's: Metal1 followpins, TopMetal1 and TopMetal2
   straps 75.6 um apart and a ring on both.
 
-The flow takes about a minute on this machine (``make block`` prints each
-stage's time, 15 to 19 s of OpenROAD steps and about 62 s in all on 8 cores).
-Two runs gave the same SPEF apart from its date line.
+``make block`` prints each flow stage's time (15 to 19 s of OpenROAD steps).
+In ``bash .ci/run`` on a clean clone the block step took 51 s on 8 cores and
+71 s on two (``taskset -c 0,1``), and ``make race`` 99 s on both, in a total
+of 325 and 489 s. Two runs of the flow gave the same SPEF apart from its date
+line.
 
 Power grid and osm_pufsw_2
 --------------------------

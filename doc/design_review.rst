@@ -61,7 +61,7 @@ Severity is as the first review rated it.
      - Characterisation over the CI budget. About 2,400 delay and 8,000 bisection transients at 0.15 to 1.1 s each take 13 to 95 min on 2 cores, against 15 min planned.
      - medium
      - 3 by 3 constraint tables, time step set against the 2 ps tolerance, step times printed by CI, budget re-derived after the first landing. The fixed six-step bisection gives way to the window search of the second review's case 5.
-     - ``make test`` prints ``step NAME SECONDS s`` for install, unit, cells, char, datasheets, signoff and area, and .ci/run adds apt and total. osm_pufsw_2 has no constraint, so its 24 decks of 25 points each took 51 s on 8 workers and 169 s on 2 (note Characterisation), and the whole of ``bash .ci/run`` took 178 s on 8 cores. Pending: ``todo:char:constraint_window`` for the first sequential cell.
+     - ``make test`` prints ``step NAME SECONDS s`` for install, unit, cells, char, datasheets, signoff and area, and .ci/run adds apt and total. osm_pufsw_2 has no constraint, so its 24 decks of 25 points each took 51 s on 8 workers and 169 s on 2 (note Characterisation), and the whole of ``bash .ci/run`` on a clean clone took 325 s on 8 cores and 489 s on two (``taskset -c 0,1``), of which the block flow took 51 and 71 s and its routed race 99 s each. Pending: ``todo:char:constraint_window`` for the first sequential cell.
 
 Second review
 -------------

@@ -114,6 +114,10 @@ namespace eval osm_straps {
     }
     if { $moved > 0 } {
       detailed_placement
+      set violations [check_placement -verbose]
+      if { $violations > 0 } {
+        error "osm_straps: $violations placement violations after the moves"
+      }
     }
 
     # later legalisation (clock tree, repair) must not move them back
