@@ -3,7 +3,7 @@ CELLS = osm_pufsw_2
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:
-.PHONY: all test install unit cells char datasheets views block race demo-bench signoff area pending
+.PHONY: all test install unit cells char datasheets views energy block race demo-bench signoff area pending
 
 # each step prints its wall time for CI
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) || exit 1; \
@@ -12,6 +12,7 @@ step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) |
 all:
 	$(call step,install)
 	$(call step,cells)
+	$(call step,energy)
 	$(call step,char)
 	$(call step,datasheets)
 	$(call step,block)
@@ -23,6 +24,7 @@ test:
 	$(call step,install)
 	$(call step,unit)
 	$(call step,cells)
+	$(call step,energy)
 	$(call step,char)
 	$(call step,datasheets)
 	$(call step,block)
@@ -44,6 +46,11 @@ unit: install
 
 cells: install
 	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.cell $$cell --out build/; done
+
+# launch energy of an osm_pufsw_2 chain against kit muxes, one stage at typ
+energy: cells
+	signoff extract signoff/osmira.toml osm_pufsw_2 sg13g2_mux2_1
+	$(PYTHON) benches/rail_energy.py --stages 1 --corner typ
 
 # CHARACTERISATION
 # Liberty goes to build/lib, and make views commits it; the Verilog specify

@@ -465,3 +465,435 @@ Every figure of this section comes from one command, run from the repository roo
     python3 benches/sizing_study.py
 
 It prints the table above (one row per candidate and rail, with the four ratios and the area) and writes no file. Each distinct rail is simulated once, 620 ngspice runs with one thread each and two at a time, and the whole study took about 3 minutes (2 min 58 s wall time). Before any run it checks the widths of both stage_hold decks against ``sizing.stage``. tests/test_sizing_study.py covers the measurement and checks the present two-high figure against ``stage_hold.run`` and the held node and current against a held transient of the chain.
+
+Launch energy
+-------------
+
+``python3 benches/rail_energy.py`` races an eight-stage chain of the extracted osm_pufsw_2 beside a chain of two extracted sg13g2_mux2_1 a stage (both from ``signoff extract``), with A and B of the first stage launched together by one 18.6 ps ramp and every C equal. The last stage drives one more stage on a supply of its own. The energy is VDD times the VDD current from the start of the ramp to 20 ps after the later last output stays within 2% of VDD of its held level, with the outputs' C V^2 in it. Held and idle currents are operating points with A and B high and low.
+
+.. list-table:: Eight-stage chains, all straight (``python3 benches/rail_energy.py``, 8 runs, 84 s)
+   :header-rows: 1
+
+   * - corner
+     - chain
+     - stage (ps)
+     - chain (ps)
+     - energy (fJ)
+     - of it held (fJ)
+     - held current
+     - idle (nA)
+   * - typ
+     - osm_pufsw_2
+     - 95.12
+     - 743.14
+     - 997.37
+     - 860.34
+     - 1632 uA
+     - 1.985
+   * - typ
+     - 2 x sg13g2_mux2_1
+     - 102.17
+     - 803.64
+     - 205.70
+     - 0.00
+     - 2.86 nA
+     - 2.676
+   * - slow
+     - osm_pufsw_2
+     - 152.66
+     - 1187.95
+     - 788.51
+     - 686.69
+     - 929.2 uA
+     - 15.186
+   * - slow
+     - 2 x sg13g2_mux2_1
+     - 165.58
+     - 1299.93
+     - 164.34
+     - 0.01
+     - 12.9 nA
+     - 10.948
+
+One launch of the osm_pufsw_2 chain takes 4.85 times the kit chain's energy at typ and 4.80 times at slow, with all challenges straight (4.99 and 4.94 crossed, where the kit chain draws less). Of our energy, 86% is the held current of rails that have fired, each counted from its own output's 50% rise to the window's end. The held part plus the outputs' C V^2 comes to 1002.9 fJ against 997.4 fJ simulated (1.006). The figure follows the window, at about 1.96 fJ a ps at typ. The kit mux's energy is 1.4 times its outputs' C V^2, the rest being short-circuit current and inner nodes.
+
+``make test`` runs the same bench on one stage at typ (``--stages 1 --corner typ``). tests/test_rail_energy.py holds the integral against a waveform written apart with known crossings and charge, and the one-stage figure against the hand sum within 10%.
+
+Rail study
+----------
+
+A ratioed rail fights its own precharge for as long as its input is held. An eight-stage chain of osm_pufsw_2 draws 1.63 mA with A and B held, and one return-to-zero launch costs 3.5 times the energy of a chain of two sg13g2_mux2_1 a stage. The rail study compares the present rail with pulse operation and with rails that have no fight, each built as an osm_pufsw_2 stage with the same 0.90 um two-high tree, the same drive (0.45 / 0.90 um) and the same output dummies.
+
+Ways
+~~~~
+
+- 1 present: the ratioed rail as osmira/circuits/pufsw.py draws it (precharge 0.50 um, gated by the feedback inverter, keeper 0.15 / 0.25 um gated by its own output).
+- 2 pulse: the same circuit, launched with a 100 ps pulse (half VDD to half VDD, 20 ps edges) on A and B, as in the wave pipeline.
+- 3 rearm: no feedback inverter. The precharge is two series PMOS of 0.50 um gated by A and B, with the rail's own data input next to the node, so it conducts only while both inputs are low. The keeper stays.
+- 3b rearm split: as 3, with the stack split into two parallel stacks in opposite order, 0.30 um with the rail's own input at the node and 0.20 um with the other input at the node.
+- 4 static: no precharge, keeper or feedback. The node has the complementary pull-up (straight | C_N) in series with (crossed | C), 0.50 um each, as in an AOI22.
+- 4b static split: as 4, split 0.35 / 0.15 um like 3b.
+- 4c static branch: the same complement drawn as the tree's mirror, two series branches of 0.50 um. In each branch the challenge device sits at the node and the data device at VDD, so the unselected input's device is cut off from the node by its challenge device.
+- 5 weak: the present rail with a precharge of 0.40, 0.30, 0.20 or 0.15 um (L = 0.13 um), and 0.15 um at L = 0.25 and 0.50 um.
+- kit: two sg13g2_mux2_1 a stage from the kit's SPICE netlist, as the energy reference.
+
+Bench
+~~~~~
+
+Every way runs in one testbench at schematic level with sg13_lv models. Eight stages form a chain with every challenge straight (C low). The eighth stage drives a ninth stage of the same way on a supply of its own, so every measured stage sees the input of a following stage as its load. That load differs by way, because the re-armed and static rails put PMOS gates on A and B (2.80 um of gate on each data pin against 1.80 um). The first stage is driven by ideal sources with 20 ps edges, whose charge is not counted.
+
+- Energy per launch: A and B rise together at tt, 25 C, 1.20 V and fall as soon as the later output of the eighth stage crosses half VDD. The energy is VDD times the charge drawn from the chain's supply from the start of the run until 10 ns after the fall, less the idle current over the same time. Pulse operation uses the same window with the 100 ps pulse in place of the held launch. A held rail costs its held current times the read time on top of this.
+- Held current: the operating point of the chain with A and B high, which must agree with the mean supply current over the last 0.5 ns of a 2.5 ns held launch to 2 % and 1 uA.
+- Idle leakage: the operating point with every input low.
+- Stage delay: the mean rising delay a stage from the first to the eighth output at half VDD, at tt, 25 C, 1.20 V and at ss, 125 C, 1.08 V. The fall delay is the same for the return wave.
+- Hold: one stage with A held high for 1 us, B and C low, at tt, ss, ff, sf and fs, at -40 and 125 C, at the corner supplies. The held node is rail A's node at the end, which must have settled to 1 mV over the last 100 ns. The kept node is the lowest level of rail B's node over the hold, where its keeper or pull-up holds it against both tree branches.
+- Race coupling: A and B launched with B 2 and 5 ps after or before A. The transfer is the change of output skew over the input skew, after the first stage and after the eighth.
+- Single-pin steps: one stage is walked through all 24 single-pin steps of A, B and C (C_N following C), 5 ns each, at tt and at ss, 125 C. An output is read at the end of each step against Y_A = C ? B : A, within 0.1 VDD of the expected rail.
+- Area: device count and summed widths of one stage.
+
+Figures
+~~~~~~~
+
+All figures come from ``python3 benches/rail_study.py`` (see Study run). Energies are at tt, 25 C, 1.20 V, and the x kit column is the ratio to the kit chain's energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - way
+     - energy, pJ
+     - x kit
+     - held current, chain
+     - idle, nA
+     - delay tt, ps
+     - delay ss, ps
+     - fall tt, ps
+   * - 1 present
+     - 1.459
+     - 3.54
+     - 1632 uA
+     - 2.02
+     - 85.4
+     - 136.1
+     - 82.0
+   * - 2 pulse
+     - 0.420
+     - 1.02
+     - none while pulsed
+     - 2.02
+     - 85.5
+     - 135.8
+     - 87.3
+   * - 3 rearm
+     - 0.377
+     - 0.91
+     - 1.5 nA
+     - 2.03
+     - 90.1
+     - 143.1
+     - 211.9
+   * - 3b rearm split
+     - 0.376
+     - 0.91
+     - 1.5 nA
+     - 1.97
+     - 89.9
+     - 142.8
+     - 200.7
+   * - 4 static
+     - 0.356
+     - 0.86
+     - 2.2 nA
+     - 2.11
+     - 85.2
+     - 136.0
+     - 169.9
+   * - 4b static split
+     - 0.370
+     - 0.90
+     - 2.0 nA
+     - 2.03
+     - 88.0
+     - 140.4
+     - 157.8
+   * - 4c static branch
+     - 0.369
+     - 0.89
+     - 1.7 nA
+     - 2.11
+     - 88.1
+     - 140.8
+     - 211.4
+   * - 5 weak 0.40
+     - 1.345
+     - 3.26
+     - 1322 uA
+     - 2.02
+     - 85.0
+     - 135.4
+     - 98.4
+   * - 5 weak 0.30
+     - 1.224
+     - 2.97
+     - 1011 uA
+     - 2.02
+     - 84.6
+     - 134.7
+     - 123.1
+   * - 5 weak 0.20
+     - 1.115
+     - 2.70
+     - 751 uA
+     - 2.02
+     - 84.3
+     - 134.0
+     - 157.3
+   * - 5 weak 0.15
+     - 1.110
+     - 2.69
+     - 755 uA
+     - 2.02
+     - 84.1
+     - 133.6
+     - 155.2
+   * - 5 weak 0.15 / 0.25
+     - 0.932
+     - 2.26
+     - 336 uA
+     - 2.02
+     - 84.0
+     - 133.6
+     - 311.8
+   * - 5 weak 0.15 / 0.50
+     - 0.861
+     - 2.09
+     - 173 uA
+     - 2.02
+     - 84.0
+     - 133.5
+     - 562.1
+   * - kit
+     - 0.413
+     - 1.00
+     - 3.0 nA
+     - 2.84
+     - 100.9
+     - 160.7
+     - 118.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - way
+     - NMOS + PMOS
+     - W NMOS / PMOS, um
+     - held node, VDD
+     - kept node, VDD
+     - skew transfer, 1 stage
+     - skew transfer, 8 stages
+     - steps off the function, tt / ss
+   * - 1 present
+     - 16 + 12
+     - 10.20 / 6.10
+     - 0.2580 sf 125 C
+     - 0.9997
+     - 1.000
+     - 1.000
+     - 0 / 0
+   * - 2 pulse
+     - 16 + 12
+     - 10.20 / 6.10
+     - 0.2580 sf 125 C
+     - 0.9997
+     - 1.000
+     - 1.000
+     - 0 / 0
+   * - 3 rearm
+     - 12 + 10
+     - 9.00 / 5.90
+     - 0.0002
+     - 0.9998
+     - 1.160 to 1.175
+     - 1.729 to 1.768
+     - 8 / 8
+   * - 3b rearm split
+     - 12 + 14
+     - 9.00 / 5.90
+     - 0.0002
+     - 0.9998
+     - 0.994 to 0.996
+     - 1.002 to 1.006
+     - 8 / 8
+   * - 4 static
+     - 12 + 12
+     - 9.00 / 7.60
+     - 0.0002
+     - 0.9999
+     - 1.074 to 1.079
+     - 1.311 to 1.318
+     - 0 / 0
+   * - 4b static split
+     - 12 + 20
+     - 9.00 / 7.60
+     - 0.0002
+     - 0.9994
+     - 0.993 to 0.995
+     - 1.043
+     - 0 / 0
+   * - 4c static branch
+     - 12 + 12
+     - 9.00 / 7.60
+     - 0.0002
+     - 0.9998
+     - 1.000 to 1.001
+     - 1.001
+     - 0 / 0
+   * - 5 weak 0.40
+     - 16 + 12
+     - 10.20 / 5.90
+     - 0.1929 ff 125 C
+     - 0.9997
+     - 1.000
+     - 1.000
+     - 0 / 0
+   * - 5 weak 0.15 / 0.50
+     - 16 + 12
+     - 10.20 / 5.40
+     - 0.0187 sf -40 C
+     - 0.9997
+     - 1.000
+     - 1.000
+     - 0 / 0
+   * - kit
+     - 12 + 12
+     - 8.50 / 11.92
+     - none
+     - none
+     - 0.538 to 0.549
+     - 0.176 to 0.180
+     - 0 / 0
+
+The present rail's figures agree with the earlier runs: 204 uA a stage held, 85.4 ps a stage and 0.2580 VDD at sf, 125 C, against 85.3 ps and 0.2579 VDD under Sizing study. Its energy ratio of 3.54 is below the architecture's 4.3, whose window is not recorded. Here the inputs fall as soon as the chain has arrived, which is the least a held rail can cost. Every weak rail gives the hold bound more margin than the present one and transfers skew at 1.000 to 1.006.
+
+Pulse operation
+~~~~~~~~~~~~~~~
+
+A 100 ps pulse comes out of the present rail as a fresh pulse, set by the rail's reset loop, and its growth slows from stage to stage:
+
+.. list-table:: Pulse width at half VDD, present rail, ps
+   :header-rows: 1
+
+   * - corner
+     - stage 1
+     - stage 2
+     - stage 4
+     - stage 8
+   * - tt 25 C, 1.20 V
+     - 149.6
+     - 154.8
+     - 159.1
+     - 162.0
+   * - tt 125 C, 1.20 V
+     - 153.5
+     - 161.1
+     - 168.3
+     - 174.4
+   * - ss 25 C, 1.08 V
+     - 231.5
+     - 245.4
+     - 250.4
+     - 252.0
+   * - ss 125 C, 1.08 V
+     - 229.1
+     - 244.7
+     - 252.7
+     - 256.3
+   * - ff 25 C, 1.32 V
+     - 113.4
+     - 113.5
+     - 113.6
+     - 113.5
+   * - ff 125 C, 1.32 V
+     - 115.6
+     - 118.2
+     - 121.4
+     - 125.2
+   * - sf 25 C, 1.08 V
+     - 181.4
+     - 186.9
+     - 188.4
+     - 189.1
+   * - sf 125 C, 1.08 V
+     - 180.9
+     - 188.3
+     - 191.2
+     - 192.3
+   * - fs 25 C, 1.08 V
+     - 188.9
+     - 198.1
+     - 205.4
+     - 211.7
+   * - fs 125 C, 1.08 V
+     - 187.2
+     - 198.6
+     - 209.5
+     - 221.1
+
+Both rails give the same widths, and no pulse dies or widens without bound. The study prints every stage. Pulse operation brings the energy to 0.420 pJ, 1.02 times the kit chain, and leaves the race as it is (transfer 1.000).
+
+The arbiter is where pulse operation costs. Its inputs stand high together for 113.5 ps (ff, 25 C) to 256.3 ps (ss, 125 C), so the NAND latch has time to decide, but its outputs return low when A and B do, so Q and QB are pulses of the same width. The last stage rises 464.3 ps after the launch at ff, 25 C and 1078.7 ps after it at ss, 25 C, and at ff both inputs have fallen again by 577.7 ps. No capture flop clocked at a fixed time after the launch sees the decision at every corner. Pulse operation therefore needs a capture clock that tracks the chain (a matched delay launched with the chain, as in the wave pipeline), or a sticky arbiter, and neither is in the plan.
+
+Race coupling
+~~~~~~~~~~~~~
+
+The present rail's two halves do not see each other's inputs except through tree devices that sit under an off challenge device, and skew passes through unchanged. A pull-up that the other rail's input can reach is different. In the re-armed stack, the first input to rise cuts the other rail's stack from VDD, and the later rail must then discharge the stack's middle node as well as its own. The later rail is slower and the skew grows by 16 % a stage, 1.73 to 1.77 times over eight stages. The series static pull-up does the same through its middle node (8 % a stage). A second stack in parallel, with the other input at the node, works the other way, so splitting the pull-up into two stacks of opposite order cancels most of the effect (3b and 4b). The cancellation rests on junction capacitances that the layout will change, and 4b still ends at 1.043 after eight stages.
+
+The branch form needs no cancellation. When C is low, the crossed data device sits behind the off C_N device, as the crossed tree device sits behind the off C device, and the transfer is 1.000 to 1.001. The kit chain, by comparison, compresses skew to 0.18 over eight stages. We take this to come from sg13g2_mux2_1 placing the unselected input's devices at its internal node.
+
+Logic and Liberty
+~~~~~~~~~~~~~~~~~
+
+- Ratioed rails (1, 2, 5) give the function at every vector and single-pin step, so Liberty, Verilog and ``legal = "C ^ C_N"`` stay as they are, and the held current stays state-dependent leakage. In pulse operation an output falls by its own reset loop, not with its input, which Liberty cannot state. STA then sees a held-input mux, and the pulse widths remain a study figure.
+- Static rails (4, 4b, 4c) give the function at every step at tt and ss, with both outputs at full levels. Liberty and Verilog keep the mux function and ``legal = "C ^ C_N"``, no ``precharge`` statement is needed, the C to Y arcs are ordinary combinational arcs, and the leakage states drop from hundreds of uA to nA.
+- Re-armed rails (3, 3b) leave 8 of the 24 steps with an output wrong, at tt and ss alike. In each, an output should fall while A or B is still high: A falls with B high, B falls with A high, or C moves while exactly one of A and B is high. The node cannot be restored until both inputs are low. Every such step lies outside ``precharge = "!A & !B"`` (inputs only rise while A or B is high), and all eight vectors are reached correctly by rising steps from A and B low, so that statement describes the evaluation truthfully. ``signoff help models`` does not say how the logic check leaves evaluation. If it lowers A and B one at a time, the output falls with the later of the two, which is what the cell does but not what ``C ? B : A`` says. C may only move while A and B are low, when both outputs are low, so C has no arc to Y_A or Y_B. Liberty would carry C as a constraint against the rise of A and B, and each output's fall as an arc from both A and B, whatever C is.
+
+Weakest ratioed precharge
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A weaker precharge only helps the hold bound, so the bound sets no lower limit. The only pulse rule in this note is that no pulse may die or stick. Within 8 ns, and with split pulses counted too, every weak rail down to 0.15 / 0.25 um keeps that rule at every stage and pulse corner, and 0.15 / 0.50 um sticks at the eighth stage at ss, 125 C. The weakest rail that keeps the rule is therefore 0.15 um at L = 0.25 um. The costs are elsewhere, since its pulses grow by about 230 to 400 ps a stage (1528 to 3430 ps at the eighth stage), its return wave takes 312 ps a stage, and it still holds 336 uA and 2.26 times the kit chain's energy. Even a precharge at L = 0.50 um holds 173 uA. No ratioed rail comes near leakage, because the held current is set by the precharge, not by the bound.
+
+Choice
+~~~~~~
+
+We propose the static branch rail (4c) for osm_pufsw_2:
+
+- Energy per launch 0.369 pJ, 0.89 times the kit chain and a quarter of the present rail's 1.459 pJ.
+- Held current 1.7 nA for the chain, against 1.63 mA, which is the chain's leakage (2.11 nA idle).
+- Stage delay 88.1 ps at tt and 140.8 ps at ss, 3 % above the present rail.
+- Race: skew transfer 1.000 to 1.001 a stage and 1.001 over eight stages, like the present rail, with no tuned cancellation.
+- Nodes are driven by the complementary network. The firing node sits at 0.0002 VDD and the other at 0.9998 VDD or above, so there is no fight, no floating node and no keeper, and the hold bound no longer binds.
+- Logic, Liberty and Verilog stay as they are, with ``legal = "C ^ C_N"``, and no ``precharge`` statement is needed.
+- 24 devices against 28. The PMOS row has six gates a rail (four pull-up devices, drive and end dummy) as it has today, and the NMOS row loses the feedback device and its dummy.
+
+Its costs are a data-pin load of 2.80 um of gate against 1.80 um (counted in its energy), 1.5 um more PMOS width a stage, and a return wave of 211 ps a stage against 82 ps, so an eight-stage chain takes about 1.7 ns at tt to return to zero. The PUF runs at low duty, so this matters most for the sensor cells, whose request period includes the reset wave. A wider pull-up would shorten the return at the cost of pin load and was not run.
+
+The change replaces the architecture's circuit family for the PUF switch. It needs a design review, a redrawn osm_pufsw_2 and the same skew transfer run on the extracted cell before more cells are drawn on the rail. Whether the other SRCMOS cells, where exactly one rail fires, should follow is not studied.
+
+Limits
+~~~~~~
+
+- Every figure is schematic, without mismatch. The split forms depend on middle-node capacitances that extraction will change.
+- The race is run at tt only, with every challenge straight and the first stage driven by ideal sources.
+- Energy is run at tt only, and the first stage's input charge is not counted.
+- The re-armed and static pull-ups are run at one width, 0.50 um a device.
+- The hold runs cover the ten hold corners at their supplies, not 0.99 V.
+- The steps are read at their end, so a glitch within a step is not judged.
+- The pulse rule has no numeric width limit, and "stuck" means still high 8 ns after the launch.
+
+Study run
+~~~~~~~~~
+
+Every figure of this section comes from one command, run from the repository root with ``PDK_ROOT`` set::
+
+    python3 benches/rail_study.py
+
+It prints the comparison table, the pulse width of every stage at every pulse corner for each ratioed rail, the capture window of the present rail, the skew transfers and every step that misses the function. It makes 352 ngspice runs with one thread each, two at a time, and took 853 s (14 min 13 s wall time). ``--ways`` runs a subset by name. tests/test_rail_study.py runs one stage of each way at tt, checks the measurement against hand-made waveforms, and checks the held current and hold level against benches/stage_hold.py, the stage delay against the sizing study, the kit's leakage against the kit's Liberty and the launch energy against ngspice's own integral.

@@ -99,7 +99,7 @@ def test_elmore_of_a_line():
     # middle, 0.1 fF plus a 4 fF pin at the end
     net = skewed().net("race_a3")
     expected = 250 * (0.2 + 0.1 + 4.0) * 1e-15 + 250 * (0.1 + 4.0) * 1e-15
-    assert race.elmore(net, "stage3:A", {"stage3:A": 4e-15}) == pytest.approx(expected)
+    assert race.elmore(net, "stage3:A", {"stage3:A": 4e-15}) == pytest.approx(expected, rel=1e-6)
 
 
 def test_elmore_of_a_branch():
@@ -107,14 +107,14 @@ def test_elmore_of_a_branch():
     net = skewed().net("race0")
     pins = {"stage0:A": 4e-15, "stage0:B": 5e-15}
     expected = 40 * (0.2 + 0.1 + 0.1 + 4 + 5) * 1e-15 + 20 * (0.1 + 4) * 1e-15
-    assert race.elmore(net, "stage0:A", pins) == pytest.approx(expected)
+    assert race.elmore(net, "stage0:A", pins) == pytest.approx(expected, rel=1e-6)
     assert race.elmore(net, "stage0:B", pins) > race.elmore(net, "stage0:A", pins)
 
 
 def test_coupling_counts_as_ground_in_the_hand_load():
     caps = race.node_caps(skewed().net("race_b4"), {"cap_b:D": 1.4e-15})
-    assert caps["race_b4:1"] == pytest.approx((0.2 + 0.2 + 0.3) * 1e-15)
-    assert caps["cap_b:D"] == pytest.approx(1.5e-15)
+    assert caps["race_b4:1"] == pytest.approx((0.2 + 0.2 + 0.3) * 1e-15, rel=1e-6)
+    assert caps["cap_b:D"] == pytest.approx(1.5e-15, rel=1e-6)
 
 
 # DECKS
@@ -172,14 +172,14 @@ def arrivals(name):
 
 def test_arrivals_in_both_orders():
     # the clock crosses 0.6 V at 300 ps, one rail at 500 ps and the other at 600 ps
-    assert arrivals("a_first") == pytest.approx((200e-12, 300e-12))
-    assert arrivals("b_first") == pytest.approx((300e-12, 200e-12))
+    assert arrivals("a_first") == pytest.approx((200e-12, 300e-12), rel=1e-6)
+    assert arrivals("b_first") == pytest.approx((300e-12, 200e-12), rel=1e-6)
 
 
 def test_capture_pin_low_just_inside():
     # rail A stands at 0.119 V and ramps to 1.2 V from 490 to 510 ps
     expected = 490e-12 + 20e-12 * (0.6 - 0.119) / (1.2 - 0.119) - 300e-12
-    assert arrivals("a_high_just_inside")[0] == pytest.approx(expected)
+    assert arrivals("a_high_just_inside")[0] == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("name, message", [

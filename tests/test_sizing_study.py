@@ -73,7 +73,7 @@ def test_pulse_states():
 def test_rise_delay():
     waves = wave("wave_good.txt")
     times = waves["time"]
-    assert study.rise_delay(times, waves["v(y1)"], waves["v(y2)"], 0.6) == pytest.approx(100e-12)
+    assert study.rise_delay(times, waves["v(y1)"], waves["v(y2)"], 0.6) == pytest.approx(100e-12, rel=1e-6)
     # y1 never rises after y2 does
     assert study.rise_delay(times, waves["v(y2)"], waves["v(y1)"], 0.6) is None
     assert study.rise_delay(times, waves["v(y1)"], [0.0] * len(times), 0.6) is None
@@ -96,7 +96,7 @@ def test_bad_waveform(name, message):
 
 
 def test_cut_waveform():
-    assert wave("wave_cut.txt")["time"][-1] == pytest.approx(200e-12)
+    assert wave("wave_cut.txt")["time"][-1] == pytest.approx(200e-12, rel=1e-6)
     with pytest.raises(StudyError, match="ends at"):
         wave("wave_cut.txt", study.TRAN_STOP)
 
