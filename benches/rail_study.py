@@ -17,7 +17,7 @@ sys.path.insert(0, str(BENCHES))
 import sizing_study  # noqa: E402
 from osmira import sizing, spice  # noqa: E402
 from osmira.char import measure  # noqa: E402
-from osmira.circuits import PMOS, pufsw  # noqa: E402
+from osmira.circuits import NMOS, PMOS, Circuit, pufsw  # noqa: E402
 
 StudyError = sizing_study.StudyError
 Pulse = sizing_study.Pulse
@@ -135,13 +135,44 @@ def pullup_stack(built, design, side, mirrored):
     built.add(f"{side}_PU{tag}FC", PMOS, middle, challenge[far], "VDD", width, design.length)
 
 
+def ratioed_rail(built, side, stage):
+    """One ratioed rail as osm_pufsw_2 was drawn before the rail study: the tree, a precharge gated by the
+    feedback inverter from the rail's output, a keeper gated by the output, and the drive."""
+    straight, crossed = pufsw.RAILS[side]
+    node, out, feedback = f"N_{side}", f"Y_{side}", f"F_{side}"
+    add = built.add
+
+    # TREE
+    add(f"{side}_D1", NMOS, f"S1_{side}", straight, "VSS", stage.tree)
+    add(f"{side}_C1", NMOS, node, "C_N", f"S1_{side}", stage.tree)
+    add(f"{side}_C2", NMOS, node, "C", f"S2_{side}", stage.tree)
+    add(f"{side}_D2", NMOS, f"S2_{side}", crossed, "VSS", stage.tree)
+
+    # PRECHARGE AND KEEPER
+    add(f"{side}_PRE", PMOS, node, feedback, "VDD", stage.precharge)
+    add(f"{side}_KEEP", PMOS, node, out, "VDD", stage.keeper, stage.keeper_length)
+
+    # DRIVE AND FEEDBACK
+    add(f"{side}_DRN", NMOS, out, node, "VSS", stage.drive_n)
+    add(f"{side}_DRP", PMOS, out, node, "VDD", stage.drive_p)
+    add(f"{side}_FBN", NMOS, feedback, out, "VSS", stage.feedback_n)
+    add(f"{side}_FBP", PMOS, feedback, out, "VDD", stage.feedback_p)
+
+    # END DUMMIES
+    add(f"{side}_XN1", NMOS, feedback, "VSS", "VSS", stage.feedback_n)
+    add(f"{side}_XN2", NMOS, out, "VSS", "VSS", stage.drive_n)
+    add(f"{side}_XP1", PMOS, feedback, "VDD", "VDD", stage.feedback_p)
+    add(f"{side}_XP2", PMOS, out, "VDD", "VDD", stage.drive_p)
+
+
 def circuit(design):
-    """osm_pufsw_2 from osmira.circuits.pufsw, its precharge changed as the design asks."""
+    """A switch stage with the tree and drive of osm_pufsw_2 and the pull-up the design asks for."""
     stage = sizing.stage(2)
     if design.kind == "ratioed":
         stage = replace(stage, precharge=design.pullup)
-    built = pufsw.osm_pufsw_2(stage)
-    built.name = SUBCKT
+    built = Circuit(SUBCKT, pufsw.ports(), probes=["N_A", "N_B"])
+    for side in pufsw.RAILS:
+        ratioed_rail(built, side, stage)
     if design.kind == "ratioed":
         built.devices = [replace(d, length=design.length) if d.name.endswith("_PRE") else d for d in built.devices]
         return built

@@ -15,7 +15,6 @@ sys.path.insert(0, str(BENCHES))
 import stage_hold  # noqa: E402
 from osmira import rules, sizing, spice  # noqa: E402
 from osmira.char import measure  # noqa: E402
-from osmira.pcells import pufsw  # noqa: E402
 
 HEIGHTS = (2, 3)
 PULSE_TEMPS = (25, 125)
@@ -34,6 +33,12 @@ TRAN_MAX_STEP = 1e-12
 TRAN_STOP = 1.5e-9
 WAVE_FILE = "wave.txt"
 WAVE_COLUMNS = ["time", "v(in)", "v(y1)", "v(y2)", "v(y3)"]
+
+# RATIOED LAYOUT
+# osm_pufsw_2 as drawn before its static redraw, in um: the PMOS diffusion edge
+# and the level of the precharge and keeper pads under it
+RATIOED_PMOS_EDGE = 3.30
+RATIOED_PAD = 2.56
 
 
 class StudyError(Exception):
@@ -111,10 +116,10 @@ def pmos_strip():
 
 
 def precharge_pad_limit():
-    # The precharge and keeper gate pads of osm_pufsw_2 sit under the PMOS row,
-    # so a wider precharge reaches the pad contact (Cnt.e) before the strip ends.
+    # The precharge and keeper gate pads sat under the PMOS row, so a wider
+    # precharge reaches the pad contact (Cnt.e) before the strip ends.
     drc = layout_rules().drc
-    return round(pufsw.PMOS_EDGE - pufsw.Y_PRE - drc["cnt_size"] / 2 - drc["cnt_gat_to_act"], 6)
+    return round(RATIOED_PMOS_EDGE - RATIOED_PAD - drc["cnt_size"] / 2 - drc["cnt_gat_to_act"], 6)
 
 
 def stack_span(height):

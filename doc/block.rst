@@ -101,23 +101,24 @@ looks for any grid via within 0.21 um (the Metal2 to Metal5 spacing). A cell in
 conflict is moved along its row to the nearest clear site, all such cells are
 made FIRM so that later legalisation leaves them, and the rest are legalised
 around them. The flow stops if a conflict is left. In the same copy of the
-flow, stage0 moved from x = 69.12 to 66.72 um and routed passed.
+flow, stage0 of the ratioed cell moved from x = 69.12 to 66.72 um and routed passed.
 ``tests/test_straps.py`` covers the spacing limit on both sides and in y, the
 four row orientations, the nearer move to either side, a cell with no clear
 site and a block without a grid.
 
-Finding 6 of the first design review asks for more than the platform gives:
+Finding 6 of the first design review asked for more than the platform gives:
 straps over the SRCMOS rows, a middle rail that carries the PUF's held current,
-and the block's own drop check at held currents. That waits for the multiplier
-and the sensor and stays in pending (``todo:block:demo_grid``,
-``todo:block:demo_ir``).
+and the block's own drop check at held currents. Since the rail study,
+osm_pufsw_2 is static and a held PUF draws leakage only. The grid is re-derived
+when the multiplier and sensor cells have chosen their rail, and stays in
+pending (``todo:block:demo_grid``, ``todo:block:demo_ir``).
 
 Sign-off
 --------
 
 ``signoff run signoff/osmira.toml`` reads ``6_final.odb`` and ``6_final.gds``
 under ``[routed]``. The block uses osm_pufsw_2 as now drawn, and its GDS
-passes the kit's KLayout DRC and LVS (440 devices match, 651 instances with
+passes the kit's KLayout DRC and LVS (440 devices match, 650 instances with
 fill, from ``signoff run signoff/osmira.toml --only routed``). Timing,
 antennas and density of the block are not checked by that item.
 
@@ -157,7 +158,7 @@ every race net's pins joined give the race without routing. t_a and t_b run from
 the launch clock's 50% point to the 50% rise at cap_a's and cap_b's D pins, and
 a negative difference means rail A arrives first.
 
-.. list-table:: Routed race of osm_demo (``python3 benches/routed_race.py --corner typ,slow`` on the SPEF of ``make block`` dated 23:06:49, 2026-12-19)
+.. list-table:: Routed race of osm_demo (``python3 benches/routed_race.py --corner typ,slow`` on the SPEF of ``make block`` dated 01:33:32, 2026-12-20, static osm_pufsw_2)
    :header-rows: 1
 
    * - corner
@@ -168,56 +169,61 @@ a negative difference means rail A arrives first.
      - Liberty walk (ps)
    * - typ
      - 0000
-     - 583.78
-     - 598.87
-     - -15.087
-     - -14.536
+     - 565.97
+     - 597.02
+     - -31.052
+     - -29.143
    * - typ
      - 1111
-     - 589.09
-     - 593.48
-     - -4.384
-     - -4.403
+     - 582.51
+     - 580.16
+     - +2.354
+     - +1.597
    * - typ
      - 0101
-     - 590.27
-     - 592.33
-     - -2.061
-     - -2.044
+     - 579.21
+     - 583.48
+     - -4.269
+     - -4.313
    * - slow
      - 0000
-     - 967.10
-     - 990.41
-     - -23.315
-     - -22.490
+     - 939.16
+     - 988.60
+     - -49.439
+     - -46.913
    * - slow
      - 1111
-     - 975.26
-     - 982.15
-     - -6.891
-     - -6.932
+     - 965.68
+     - 961.70
+     - +3.980
+     - +3.001
    * - slow
      - 0101
-     - 977.14
-     - 980.29
-     - -3.148
-     - -3.141
+     - 960.41
+     - 967.01
+     - -6.594
+     - -6.596
 
 Without routing the two rails arrive together to within the bench's
 resolution (0.000 ps). The router made every B net heavier than its A net:
-1.135, 1.256, 0.527 and 1.739 fF against 0.499, 0.409, 0.361 and 0.600 fF
+2.607, 2.202, 1.033 and 1.924 fF against 0.328, 0.482, 0.436 and 0.740 fF
 after stages 0 to 3. The straight race therefore gives B a handicap of
-15.1 ps at typ, against 0.5 ps for the whole chain in the specification
+31.1 ps at typ, against 0.5 ps for the whole chain in the specification
 (puf_chain) and a mismatch sigma of about 1.2 to 1.6 ps a stage. Crossed and
-alternating challenges move the edge between the heavy and the light nets and
-give less. Every die with this route would answer A on the straight challenge.
-This is finding 2 of the first design review: the PUF must be the abutted
-slice, and the routed stages stay a comparison.
+alternating challenges move the edge between the heavy and the light nets, and
+the crossed one now gives A the handicap. Every die with this route would
+answer A on the straight challenge. The route follows the placement, which
+changed with the narrower cell: on the first route of the ratioed cell the
+straight race gave -15.1 ps at typ. This is finding 2 of the first design
+review: the PUF must be the abutted slice, and the routed stages stay a
+comparison.
 
 The last column is a second figure for the same difference. It walks each path
 through the Liberty delay and slew tables with the SPEF load of each net and
-adds each wire's Elmore delay. It agrees with the simulation within 4% (0.8 ps
-at most), which holds both the size and the sign of what routing adds.
+adds each wire's Elmore delay. It agrees with the simulation in sign on every
+row, within 6% on the straight and alternating races and within 33% on the
+crossed race, where routing adds least. That holds both the size and the sign
+of what routing adds.
 ``tests/test_routed_race.py`` holds the two figures together on a SPEF of our
 own (``tests/cases/routed_race/skewed.spef.txt``).
 

@@ -21,7 +21,7 @@ Severity is as the first review rated it.
      - One Wpd/Wprecharge for every cell. A three-high tree (1.0 um, 0.6 um precharge) held its node at 0.57 VDD at sf, 125 C, 1.08 V, and the two-high reference was only 15 mV inside 0.3 VDD.
      - high
      - Tree widened by n/2 for an n-high tree. Hold bound at five process corners, -40 and 125 C, and 0.99 V for sensor cells. Tree 0.90 um, precharge 0.50 um (see the note Sizing of an SRCMOS rail). XOR3 area budget re-derived at 34.47 um2.
-     - tests/test_sizing.py: ``test_tree_widened_by_half_the_height``, ``test_hold_corners``, ``test_hold_corners_sensor``, ``test_held_fraction``. Run ``python3 benches/stage_hold.py`` (schematic, worst 0.2744 VDD two-high, 0.2417 VDD three-high unfolded; 0.2801 VDD folded as drawn, from ``python3 benches/sizing_study.py``), held in tests/test_stage_hold.py: ``test_bench_holds_every_corner``. Spec row hold_ratio on the extracted osm_pufsw_2 (benches/hold_ratio.py): 0.2579 VDD at sf, 125 C, 1.08 V. Sizing study in the note Sizing of an SRCMOS rail. Pending: ``osmira:spec:area_xor3sr_1``.
+     - tests/test_sizing.py: ``test_tree_widened_by_half_the_height``, ``test_hold_corners``, ``test_hold_corners_sensor``, ``test_held_fraction``. Run ``python3 benches/stage_hold.py`` (schematic, worst 0.2744 VDD two-high, 0.2417 VDD three-high unfolded; 0.2801 VDD folded as drawn, from ``python3 benches/sizing_study.py``), held in tests/test_stage_hold.py: ``test_bench_holds_every_corner``. Spec row hold_ratio on the extracted osm_pufsw_2 (benches/hold_ratio.py): 0.2579 VDD at sf, 125 C, 1.08 V on the ratioed cell, and 2.8e-5 VDD on the static cell of the rail study, whose node is driven by its pull-up. Sizing study in the note Sizing of an SRCMOS rail. Pending: ``osmira:spec:area_xor3sr_1``.
    * - 2
      - PUF stages joined by routed nets. At about 0.17 fF/um and 3 ps/fF, 2 um of route difference uses a stage's whole 1 ps, so responses follow the router and repeat from die to die.
      - high
@@ -31,7 +31,7 @@ Severity is as the first review rated it.
      - Offsets as large as the random signal. 1 ps a stage and 1 ps at the arbiter give 9 ps against about 4.4 ps of mismatch sigma over eight stages, so most chips answer alike. arb_race at 5 ps skew tested outside the band of most real races.
      - high
      - pufsw_balance at most 0.1 ps, puf_chain 0.5 ps, arb_offset within 0.3 ps, arb_race at 0.5 ps skew, stretch row puf_chain_spread of at least 3 ps over 30 mismatch samples.
-     - Spec row pufsw_balance in ``signoff run``: 0.0013 ps at typ and 0.0004 ps at slow (benches/pufsw_balance.sp, tests/test_pufsw_balance.py). Pending: ``osmira:spec:puf_chain``, ``osmira:spec:arb_offset``, ``osmira:spec:arb_race``, ``osmira:spec:arb_race_count``, ``todo:bench:puf_chain_spread``.
+     - Spec row pufsw_balance in ``signoff run``: 0.0114 ps, the worst of typ and slow, on the static cell (0.0013 and 0.0004 ps on the ratioed one; benches/pufsw_balance.sp, tests/test_pufsw_balance.py). Pending: ``osmira:spec:puf_chain``, ``osmira:spec:arb_offset``, ``osmira:spec:arb_race``, ``osmira:spec:arb_race_count``, ``todo:bench:puf_chain_spread``.
    * - 4
      - xor3_keeper_cut could not fail xor3_hold. In idle both keepers are off with or without the cut, a held wave glitched Y_T by at most 121 mV, and a floating cut gate stops ngspice, which is no catch.
      - high
@@ -46,12 +46,12 @@ Severity is as the first review rated it.
      - About 1.9 mA held at the decision drops about 6 mV a rail on Metal1 followpins with straps 75.6 um apart, 12 mV across the supply against a 10 mV sensor lead. The PUF middle rail carries 2.2 to 3.8 mA/um against 1 mA/um.
      - medium
      - tdly chain in the XOR3 tree's rows, straps over SRCMOS rows, PUF evaluated at low duty, average rail current in the datasheets, block IR check at held currents counted inside the lead.
-     - The demo block is routed on the platform's grid (note Demo block). Pending: ``todo:block:demo_grid``, ``todo:block:demo_ir``, ``todo:block:demo``.
+     - The rail study made osm_pufsw_2 static, so a held PUF draws leakage only (1.69 nA for an eight-stage chain at typ, note Sizing, Launch energy). The demo block is routed on the platform's grid (note Demo block). Pending: ``todo:block:demo_grid``, ``todo:block:demo_ir``, ``todo:block:demo``.
    * - 7
      - Energy with only idle leakage subtracted. A held rail's 144 uW adds about 72 fJ to 10 to 15 fJ of switching energy, so signoff's energy comparison (factor 1.35) fails on every SRCMOS input.
      - medium
      - Energy as signoff defines it, less each end state's standing current. Held current is state-dependent leakage. One osm_pufsw_2 pin compared with signoff's figure.
-     - signoff's arcs check on osm_pufsw_2 at typ and slow: energy of Y_A and Y_B, and leakage of the held states (``A&!B&!C``, ``A&B&C``). Y_A's energy from B at 100 fF is -44.49 fJ in our Liberty against -44.87 fJ in signoff's ngspice at typ, and -38.39 against -38.85 fJ at slow (note Characterisation). tests/test_char.py: ``test_energy_hand_calculation``.
+     - signoff's arcs check on osm_pufsw_2 at typ and slow: energy of Y_A and Y_B, and leakage of the held states (``A&!B&!C``, ``A&B&C``). On the static cell signoff picks Y_A's energy from B at 18.6 ps and 1 fF: 14.48 fJ in our Liberty against 14.84 fJ in signoff's ngspice at typ, and 11.73 against 12.00 fJ at slow. The ratioed cell gave -44.49 against -44.87 fJ at 100 fF (note Characterisation). tests/test_char.py: ``test_energy_hand_calculation``.
    * - 8
      - osm_ro_1 oscillates with EN high, so the logic check never sees Y settle and fails at typ and slow.
      - medium
@@ -125,13 +125,13 @@ The architecture asks for the two racing halves to be mirror images about the VD
    * - 1
      - Turning the upper half reverses its flow along the row, so the stage-to-stage wires of osm_puf8 can no longer be mirror images. Wires from each output pin to the next data strap were estimated at 2.9 um against 5 to 8 um, which would put an all-straight race 11 ps apart.
      - high
-     - Each output pin carries a Metal2 strap that passes under its own rail's data strap (x = 1.55 um for Y_A, 3.25 um for Y_B). A stage-to-stage wire starting there runs exactly one cell width, and the two wires of a stage are point images over the same periodic surroundings.
+     - Each output pin carries a Metal2 strap that passes under its own rail's data strap (x = 1.23 um for Y_A, 3.09 um for Y_B in the static cell). A stage-to-stage wire starting there runs exactly one cell width, and the two wires of a stage are point images over the same periodic surroundings.
      - Rule written into pending row ``todo:block:osm_puf8``. Pending: ``osmira:spec:puf_chain``.
    * - 2
      - The first challenge crossing put C's Metal3 over rail A's node line, so rail A was heavier by a few aF on C, giving 0.040 ps a stage at typ and 0.064 ps at slow with the same sign, 0.73 ps over eight all-straight stages at slow.
      - high
      - Fixed. Both challenge nets now cross as shapes centred on the VDD rail that map onto themselves under the turn, and the node lines stop at a low PMOS contact.
-     - ``python3 benches/pufsw_chain.py``: 0.0000 ps at typ and slow, one and eight stages, both challenges. tests/test_pufsw_chain.py: ``test_balanced_stage``, ``test_skew_against_a_load_step``. Spec row pufsw_balance, 0.0013 ps at typ.
+     - ``python3 benches/pufsw_chain.py``: 0.0000 ps at typ and slow, one and eight stages, both challenges, on the ratioed cell and again on the static one. tests/test_pufsw_chain.py: ``test_balanced_stage``, ``test_skew_against_a_load_step``. Spec row pufsw_balance, 0.0076 ps at typ on the static cell.
    * - 3
      - In the turned cell the two rails conduct in opposite directions along the row. A source and drain asymmetry of the process would bias every race, at about 0.37 ps a stage for 1% of current, and no model shows it.
      - medium
@@ -156,4 +156,4 @@ The architecture asks for the two racing halves to be mirror images about the VD
      - A data input launched alone couples into the other rail's node through the node-to-drive Metal1 over its gate (0.139 fF against 0.027 fF), so a straight and a crossed path timed one at a time differed by 0.48 ps.
      - low
      - The node's Metal1 now reaches over both data gates. The pufsw_balance bench must launch A and B together and compare C = 0 with C = 1.
-     - Spec row pufsw_balance launches A and B from one source and compares C = 0 with C = 1 on each rail: 0.0013 ps at typ, 0.0004 ps at slow.
+     - Spec row pufsw_balance launches A and B from one source and compares C = 0 with C = 1 on each rail: 0.0076 ps at typ, 0.0114 ps at slow on the static cell (0.0013 and 0.0004 ps on the ratioed cell).

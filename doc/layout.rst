@@ -13,44 +13,55 @@ osm_pufsw_2
 -----------
 
 The stage stands on the double-height site ``osm_dh`` (0.48 by 7.56 um) and is
-ten sites wide, 4.80 by 7.56 um (36.288 um2, two ``sg13g2_mux2_1`` take
+nine sites wide, 4.32 by 7.56 um (32.659 um2, two ``sg13g2_mux2_1`` take
 36.288 um2). The rails are VSS, VDD, VSS from the bottom. Rail A is drawn in the
 lower row. Rail B is the same drawing turned 180 degrees about the cell centre,
 with A and B exchanged, so the whole cell is point-symmetric with A, Y_A and
 N_A exchanged for B, Y_B and N_B. A and B each run straight up on Metal2 from
-one half to the other at x = 1.55 and 3.25 um.
+one half to the other at x = 1.23 and 3.09 um.
 
-Each half has one NMOS row on its VSS rail and one PMOS row on the VDD rail:
+Each rail is static CMOS. Each half has one NMOS row on its VSS rail and one
+PMOS row on the VDD rail, and both rows use the same seven gate columns:
 
-* NMOS: dummy, feedback inverter, the tree (data input at VSS, challenge at the
-  node, node contact in the middle, then the mirrored branch), output inverter,
-  dummy.
-* PMOS: dummy, feedback inverter, precharge, keeper (0.15/0.25 um), output
-  inverter, dummy.
+* NMOS: dummy, the tree (data input at VSS, challenge at the node, node
+  contact, then the other branch), output inverter, dummy.
+* PMOS: dummy, the pull-up (data input at VDD, challenge at the node, node
+  contact, then the other branch), output inverter, dummy.
 
-The end dummies have their gates tied to their own rail. The feedback and
-output inverters share their poly between the rows. The node, feedback and
-output nets rise from the NMOS row to the PMOS row as Metal1 lines at
-x = 2.40, 0.83 and 3.97 um, so the channel between the rows is cut in three.
-Two nets must cross a cut:
+The end dummies have their gates tied to their own rail. The dummy beside the
+data input stands on the rail at both ends, and the one beside the output
+inverter shares its drain. The data gates and the output inverter's gate run
+through from one row to the other, so each data input has one pad in each half
+and the racing edge reaches its NMOS and PMOS on the same poly line.
 
-* The feedback inverter's gate reaches the output line through a Metal2 strap
-  over the tree.
-* The output inverter's gate reaches the node line on Metal1 just above the
-  tree. The same Metal1 runs on over the other data gate, so the node couples
-  alike to A and B.
+The tree pairs the straight input with C_N and the pull-up pairs it with C, so
+with the data gates aligned the challenge gates change columns between the
+rows. Each challenge gate ends in its own pad in the channel. C_N goes from the
+tree's left pad to the pull-up's right pad on Metal2, and C from the tree's
+right pad to the pull-up's left pad on Metal3 above it. The node line runs from
+row to row on Metal1 at x = 2.05 um between these pads, so each pad stands out
+past its gate away from the node line. To keep Gat.b from such a pad to the
+data poly, the diffusion between a data gate and its challenge gate is 0.35 um
+long, not the 0.18 um of a plain stack.
 
-In rail A the straight input pairs with C_N and in rail B with C, so with A and
-B aligned the challenge gates swap sides between the halves. C_N turns over the
-VDD rail on Metal2 and C crosses back above it on a short Metal3 strap. Each
-crossing is centred on the rail and maps onto itself under the turn, so the
-crossing adds nothing that rail A sees and rail B does not. The node lines stop
-at a low PMOS node contact to keep clear of it.
+The node reaches the output inverter's gate on Metal1 at y = 2.10 um, over the
+crossed data gate, and runs on as far over the straight data gate. The output
+inverter's gate still runs beside the crossed data gate through the channel,
+so the node couples more to the crossed input than to the straight one.
+``signoff extract signoff/osmira.toml osm_pufsw_2`` gives 0.160 fF from A to
+N_B and 0.050 fF from A to N_A (B alike, by the turn). The spec row
+pufsw_balance allows 0.1 ps between straight and crossed paths, and
+``python3 benches/pufsw_balance.py`` gives 0.0076 ps at typ and 0.0114 ps at
+slow on that netlist.
 
-The tree diffusion widens to 0.90 um at x = 1.43 and 3.37 um, clear of the
-feedback and drive gate pads, and the tie contacts sit at the centre of every
-site, so the cell abuts itself flipped. The precharge nodes N_A and N_B are
-labelled on their Metal1 lines in the top cell for benches.
+In the lower half C_N reaches the VDD rail on Metal2 at x = 2.45 um and C on
+Metal3 at x = 1.65 um. Each joins its image from the upper half on a strap
+centred on the rail, so each crossing maps onto itself under the turn and adds
+nothing that rail A sees and rail B does not.
+
+The tie contacts sit at the centre of every site, so the cell abuts itself
+flipped. The nodes N_A and N_B are labelled on their Metal1 lines in the top
+cell for benches.
 
 Why a turn and not a mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -60,14 +71,11 @@ row is not symmetric left to right, so A's strap and B's strap then see
 different neighbours. ``python3 benches/pufsw_chain.py`` chains one and eight
 extracted stages with 2 fF on every output and launches one edge into A and B.
 On the turned cell it gives 0.0000 ps of skew for all-straight and all-crossed
-challenges at typ and slow (stage delay 77.2 ps at typ, 117.7 ps at slow). The
-same bench on the mirrored variant (the upper half drawn with ``db.Trans.M0``
-in ``pufsw.draw``) gave 1.32 ps at typ and 2.15 ps at slow after eight
-all-straight stages. A stage moves by 3.8 ps for 1 fF of extra load at typ, so
-the mirrored straps differ by roughly 0.04 fF. The spec row pufsw_balance
-(benches/pufsw_balance.sp, one stage loaded by a next stage) gives 0.0013 ps
-at typ and 0.0004 ps at slow in ``signoff run``, against 0.1 ps. The slice's
-figure will come from the puf_chain bench.
+challenges at typ and slow (eight stages arrive after 759.6 ps at typ and
+1216.0 ps at slow). The mirrored variant (the upper half drawn with
+``db.Trans.M0`` in ``pufsw.draw``) was run only on the ratioed cell that this
+drawing replaces, where it gave 1.32 ps at typ and 2.15 ps at slow after eight
+all-straight stages.
 
 The turn has two costs:
 
@@ -75,8 +83,8 @@ The turn has two costs:
   drain asymmetry of the process (tilted implants) would bias every race, and
   no model or extraction shows it. This stays open on the pending list.
 * Y_A leaves the lower half on the right and Y_B the upper half on the left.
-  Both output pins carry the Metal2 strap over their tree, which passes under
-  their own rail's data strap (Y_A at x = 1.55 um, Y_B at x = 3.25 um). The
+  Both output pins carry a Metal2 strap under their tree, which passes under
+  their own rail's data strap (Y_A at x = 1.23 um, Y_B at x = 3.09 um). The
   stage-to-stage wires of osm_puf8 must start there, so each runs exactly one
   cell width to the next stage's data strap, and the two wires of a stage are
   point images. The arbiter's inputs must sit at the same two offsets.
@@ -116,7 +124,10 @@ The turn has two costs:
 ``python -m osmira.cell osm_pufsw_2 --challenge-pin NAME --out build/`` renames
 C and C_N to NAME and NAME_N in every view.
 
-The area sits 0.002 um2 under the binding budget of 36.29 um2. The stretch
-target of 29.03 um2 (eight sites) is missed: the routing channel between the
-rows already holds four Metal1 levels, and the end dummies take one contacted
-pitch at each end of both rows.
+The area is within the binding budget of 36.29 um2. The stretch target of
+29.03 um2 (eight sites) is missed. Each row holds seven gates and six
+contacts, 3.51 um from the first contact to the last with the longer tree
+diffusions, and pSD.c keeps each end contact 0.26 um from the cell side, which
+makes 4.03 um. With plain 0.18 um stacks the row would fit in eight sites, but
+then no challenge pad keeps both Gat.b to the data poly and M1.b to the node
+line.

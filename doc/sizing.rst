@@ -8,7 +8,7 @@ Every SRCMOS stage in osmira is built from rails of one kind. A rail has an NMOS
 - Cfeedback / Wprecharge
 - Wprecharge / Cdrive
 
-Widths stand for gate capacitance at L = 0.13 um. osmira/sizing.py holds the ratios and the reference tree width, and ``sizing.stage(height)`` derives every width of a rail from them. osm_pufsw_2 is drawn from ``stage(2)``.
+Widths stand for gate capacitance at L = 0.13 um. osmira/sizing.py holds the ratios and the reference tree width, and ``sizing.stage(height)`` derives every width of a rail from them. osm_pufsw_2 takes its tree and output inverter from ``stage(2)``. Since its static redraw it has no precharge, feedback inverter or keeper, and ``sizing.switch(2)`` adds the branch pull-up (``PULLUP_WIDTH``, 0.50 um per device) that the rail study chose.
 
 Hold bound
 ----------
@@ -471,7 +471,7 @@ Launch energy
 
 ``python3 benches/rail_energy.py`` races an eight-stage chain of the extracted osm_pufsw_2 beside a chain of two extracted sg13g2_mux2_1 a stage (both from ``signoff extract``), with A and B of the first stage launched together by one 18.6 ps ramp and every C equal. The last stage drives one more stage on a supply of its own. The energy is VDD times the VDD current from the start of the ramp to 20 ps after the later last output stays within 2% of VDD of its held level, with the outputs' C V^2 in it. Held and idle currents are operating points with A and B high and low.
 
-.. list-table:: Eight-stage chains, all straight (``python3 benches/rail_energy.py``, 8 runs, 84 s)
+.. list-table:: Eight-stage chains, all straight, static osm_pufsw_2 (``python3 benches/rail_energy.py``, 8 runs, 83 s)
    :header-rows: 1
 
    * - corner
@@ -479,45 +479,42 @@ Launch energy
      - stage (ps)
      - chain (ps)
      - energy (fJ)
-     - of it held (fJ)
      - held current
      - idle (nA)
    * - typ
      - osm_pufsw_2
-     - 95.12
-     - 743.14
-     - 997.37
-     - 860.34
-     - 1632 uA
-     - 1.985
+     - 87.68
+     - 687.18
+     - 177.41
+     - 1.69 nA
+     - 2.037
    * - typ
      - 2 x sg13g2_mux2_1
      - 102.17
      - 803.64
      - 205.70
-     - 0.00
      - 2.86 nA
      - 2.676
    * - slow
      - osm_pufsw_2
-     - 152.66
-     - 1187.95
-     - 788.51
-     - 686.69
-     - 929.2 uA
-     - 15.186
+     - 140.93
+     - 1099.81
+     - 141.26
+     - 7.66 nA
+     - 14.154
    * - slow
      - 2 x sg13g2_mux2_1
      - 165.58
      - 1299.93
      - 164.34
-     - 0.01
      - 12.9 nA
      - 10.948
 
-One launch of the osm_pufsw_2 chain takes 4.85 times the kit chain's energy at typ and 4.80 times at slow, with all challenges straight (4.99 and 4.94 crossed, where the kit chain draws less). Of our energy, 86% is the held current of rails that have fired, each counted from its own output's 50% rise to the window's end. The held part plus the outputs' C V^2 comes to 1002.9 fJ against 997.4 fJ simulated (1.006). The figure follows the window, at about 1.96 fJ a ps at typ. The kit mux's energy is 1.4 times its outputs' C V^2, the rest being short-circuit current and inner nodes.
+One launch of the static osm_pufsw_2 chain takes 0.86 times the kit chain's energy at typ and at slow (0.89 and 0.88 with every challenge crossed), with 0.86 times its delay, and a held chain draws leakage. This meets the goal of the kit chain's energy and a held current of no more than leakage. The figure is 1.21 times the outputs' C V^2, the rest being short-circuit current and inner nodes (1.41 times for the kit chain).
 
-``make test`` runs the same bench on one stage at typ (``--stages 1 --corner typ``). tests/test_rail_energy.py holds the integral against a waveform written apart with known crossings and charge, and the one-stage figure against the hand sum within 10%.
+The same command on the ratioed osm_pufsw_2, before the redraw, gave 997.37 fJ at typ (4.85 times the kit chain) and 788.51 fJ at slow (4.80 times), with 1.632 mA and 0.929 mA held. 86% of that energy was the held current of rails that had fired, each counted from its own output's 50% rise to the end of the window. That held part plus the outputs' C V^2 came to 1002.9 fJ against 997.4 fJ simulated.
+
+``make test`` runs the bench on one stage at typ (``--stages 1 --corner typ``). tests/test_rail_energy.py holds the energy integral against a waveform written apart with known crossings and charge, the one-stage idle current against the Liberty's leakage, and the energy against the outputs' C V^2. Its two tests of the ratioed rail's held part are kept as expected failures.
 
 Rail study
 ----------
@@ -864,7 +861,7 @@ A weaker precharge only helps the hold bound, so the bound sets no lower limit. 
 Choice
 ~~~~~~
 
-We propose the static branch rail (4c) for osm_pufsw_2:
+We chose the static branch rail (4c) for osm_pufsw_2, which is now drawn with it (note Layout):
 
 - Energy per launch 0.369 pJ, 0.89 times the kit chain and a quarter of the present rail's 1.459 pJ.
 - Held current 1.7 nA for the chain, against 1.63 mA, which is the chain's leakage (2.11 nA idle).
@@ -876,7 +873,7 @@ We propose the static branch rail (4c) for osm_pufsw_2:
 
 Its costs are a data-pin load of 2.80 um of gate against 1.80 um (counted in its energy), 1.5 um more PMOS width a stage, and a return wave of 211 ps a stage against 82 ps, so an eight-stage chain takes about 1.7 ns at tt to return to zero. The PUF runs at low duty, so this matters most for the sensor cells, whose request period includes the reset wave. A wider pull-up would shorten the return at the cost of pin load and was not run.
 
-The change replaces the architecture's circuit family for the PUF switch. It needs a design review, a redrawn osm_pufsw_2 and the same skew transfer run on the extracted cell before more cells are drawn on the rail. Whether the other SRCMOS cells, where exactly one rail fires, should follow is not studied.
+The change replaces the architecture's circuit family for the PUF switch and went through a design review (note Design review, review of the rail). On the extracted static cell, pufsw_balance gives 0.0114 ps at slow and 0.0076 ps at typ, and the launch energy is under Launch energy. Whether the other SRCMOS cells, where exactly one rail fires, should follow is not studied, and pending row ``todo:study:rail_other_cells`` holds the question for the first of them.
 
 Limits
 ~~~~~~

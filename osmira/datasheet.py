@@ -68,14 +68,6 @@ def leakage_states(cell):
     return states
 
 
-def held_current_ua(states, vdd, held, idle):
-    """Current of one held rail, from the leakage of a state with that rail held less the idle state's."""
-    try:
-        return (states[held] - states[idle]) * 1e-12 / vdd * 1e6
-    except KeyError as missing:
-        raise DatasheetError(f"no leakage state {missing}") from None
-
-
 def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
     lib_dir = Path(lib_dir or ROOT / "lib")
     kit = Path(kit) if kit else kit_root()
@@ -90,11 +82,11 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         f"{name}",
         "=" * len(name),
         "",
-        "osm_pufsw_2 is one stage of the arbiter PUF's switch chain. Each output is an SRCMOS rail: a precharged node,",
-        "an NMOS tree that selects the straight or the crossed input, and an output inverter with feedback to the",
-        "precharge. With C low, Y_A follows A and Y_B follows B. With C high the paths cross. C and C_N are",
-        "complements and switch together. A held input gives a held output, so the held rail draws a static",
-        "current until its input returns low.",
+        "osm_pufsw_2 is one stage of the arbiter PUF's switch chain. Each output is a static gate: an NMOS tree",
+        "that selects the straight or the crossed input, its complement in PMOS with each data device at VDD",
+        "under the challenge device that selects it, and an output inverter. With C low, Y_A follows A and Y_B",
+        "follows B. With C high the paths cross. C and C_N are complements and switch together. A held input",
+        "draws leakage only.",
         "",
         "Pins",
         "----",
@@ -116,15 +108,13 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
                   f"     - {float(capacitance) * 1e3:.2f}" if capacitance else "     -"]
     lines += [
         "",
-        "C and C_N must be complements. Inputs take a slew of at most 0.6408 ns, because a slower edge lets a rail",
-        "fire more than once while its input is mid-rail.",
+        "C and C_N must be complements. Inputs are characterised up to 0.6408 ns, the top of the slew grid, and",
+        "``python3 benches/slew_limit.py`` gives one clean output edge up to 1.263 ns.",
         "",
-        "C and C_N must change only while A and B are low, as they do in the PUF's return-to-zero operation. While",
-        "both data inputs are high, each node is held low against its precharge, and while C and C_N cross over",
-        "both challenge devices are only partly on, so the tree loses to the precharge and the node rises. Both",
-        "outputs then pulse low although their function stays 1. ``python3 benches/challenge_hazard.py`` gives a dip of 1.1% of the supply at 18.6 ps challenge",
-        "slew and 1 fF at typ, 39% at 96.6 ps and a full pulse from 329.4 ps. Liberty cannot state this, so the",
-        "cell's Liberty gives C's own energy only with A and B low.",
+        "C and C_N may change while A and B are high. A challenge swap with both data inputs high moves the",
+        "outputs by at most 0.2% of the supply at typ and 0.3% at slow (``python3 benches/challenge_hazard.py``,",
+        "18.6 ps challenge slew, 1 fF). In the PUF they change while A and B are low, and the Liberty gives C's",
+        "own energy in that state.",
         "",
         "Area",
         "----",
@@ -173,10 +163,7 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         "------------------",
         "",
         f"Energy is the internal rise plus fall energy of one output at {LOAD_PF * 1e3:.0f} fF load, from the supply less",
-        "the load's CV2 and less the standing current of each end state. The held current is state-dependent",
-        "leakage in Liberty. Each edge's figure still carries the held current that flows while the input",
-        "ramps: it is taken out of a rising edge, whose end state holds, and left in a falling one. Only the",
-        "rise plus fall sum is meaningful, and it falls with a slower input edge until it turns negative.",
+        "the load's CV2 and less the leakage of each end state.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -191,8 +178,6 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
     fast_mux = {corner: energy_figure(mux[corner], "X", "A0", ENERGY_SLEW_NS) for corner in KIT_CORNERS}
     leak = {corner: leakage_states(ours[corner]) for corner in KIT_CORNERS}
     leak_mux = {corner: float(mux[corner].attributes["cell_leakage_power"]) for corner in KIT_CORNERS}
-    held = {corner: held_current_ua(leak[corner], CORNERS[corner].vdd, "A&!B&!C", "!A&!B&!C") for corner in KIT_CORNERS}
-    both = {corner: held_current_ua(leak[corner], CORNERS[corner].vdd, "A&B&!C", "!A&!B&!C") for corner in KIT_CORNERS}
     table_rows = [
         (f"{name} energy, A to Y_A, 18.6 ps slew (fJ)", fast, "{:.2f}"),
         ("sg13g2_mux2_1 energy, A0 to X, 18.6 ps slew (fJ)", fast_mux, "{:.2f}"),
@@ -200,15 +185,11 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         ("sg13g2_mux2_1 energy, A0 to X, 96.6 ps slew (fJ)", energy_mux, "{:.2f}"),
         (f"{name} leakage, inputs low (pW)", {c: leak[c]["!A&!B&!C"] for c in KIT_CORNERS}, "{:.0f}"),
         ("sg13g2_mux2_1 leakage, mean of states (pW)", leak_mux, "{:.0f}"),
-        ("held current, one rail (uA)", held, "{:.1f}"),
-        ("held current, both rails (uA)", both, "{:.1f}"),
+        (f"{name} leakage, A and B held high (pW)", {c: leak[c]["A&B&!C"] for c in KIT_CORNERS}, "{:.0f}"),
     ]
     for label, values, form in table_rows:
         lines += [f"   * - {label}", f"     - {form.format(values['typ'])}", f"     - {form.format(values['slow'])}"]
     lines += [
-        "",
-        "A rail holds while its input is high, so a chain that is evaluated at a low duty cycle draws the held",
-        "current times the duty cycle on average.",
         "",
         "Runs",
         "----",

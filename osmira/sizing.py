@@ -83,6 +83,25 @@ def stage(height=REFERENCE_HEIGHT):
     )
 
 
+# STATIC SWITCH
+PULLUP_WIDTH = 0.50               # each pull-up PMOS, rail study way 4c (static branch)
+
+
+@dataclass(frozen=True)
+class Switch:
+    tree: float
+    pullup: float
+    drive_n: float
+    drive_p: float
+    length: float = LENGTH
+
+
+def switch(height=REFERENCE_HEIGHT):
+    """Device widths of one static rail: the tree and drive of stage(height) with the branch pull-up."""
+    ratioed = stage(height)
+    return Switch(tree=ratioed.tree, pullup=PULLUP_WIDTH, drive_n=ratioed.drive_n, drive_p=ratioed.drive_p)
+
+
 def hold_corners(sensor=False):
     """(process, temp, vdd) at which a held node must stay under HOLD_FRACTION."""
     corners = [(p, t, CORNER_VDD[p]) for p in HOLD_PROCESSES for t in HOLD_TEMPS]

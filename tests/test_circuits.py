@@ -70,6 +70,59 @@ def pulls_down(circuit, node, level):
     return "VSS" in reached
 
 
+def conducts(circuit, node, level, model, supply):
+    """Whether channels of `model` devices, on under `level`, join node to supply."""
+    level = {**level, "VSS": False, "VDD": True}
+    high = {NMOS: True, PMOS: False}[model]
+
+    def on(gate):
+        # the output inverter's gate is the node itself, whose channels never touch it
+        return gate in level and level[gate] == high
+
+    reached, frontier = {node}, [node]
+    while frontier:
+        net = frontier.pop()
+        if net in ("VSS", "VDD"):
+            continue
+        for device in circuit.devices:
+            if device.model == model and on(device.gate) and net in (device.drain, device.source):
+                end = far_end(device, net)
+                if end not in reached:
+                    reached.add(end)
+                    frontier.append(end)
+    return supply in reached
+
+
+def static_faults(circuit, side):
+    """Legal input levels (C_N the complement of C) at which the node is not driven by exactly one network."""
+    wrong = []
+    for a, b, c in itertools.product((False, True), repeat=3):
+        level = {"A": a, "B": b, "C": c, "C_N": not c}
+        down = conducts(circuit, f"N_{side}", level, NMOS, "VSS")
+        up = conducts(circuit, f"N_{side}", level, PMOS, "VDD")
+        if up == down:
+            wrong.append(level)
+    return wrong
+
+
+def pull_up_paths(circuit, side):
+    """Every PMOS channel path from the rail's node to VDD, listed from the node up."""
+    found = []
+
+    def walk(net, path, seen):
+        if net == "VDD":
+            found.append(path)
+            return
+        for device in circuit.devices:
+            if device.model == PMOS and device not in path and net in (device.drain, device.source):
+                end = far_end(device, net)
+                if end not in seen and end != "VSS":
+                    walk(end, path + [device], seen | {end})
+
+    walk(f"N_{side}", [], {f"N_{side}"})
+    return found
+
+
 def mismatches(circuit, side):
     wrong = []
     for values in itertools.product((False, True), repeat=len(INPUTS)):
@@ -126,25 +179,53 @@ def test_asymmetric_tree_caught():
     assert mismatches(circuit, "B") == []
 
 
-# KEEPER AND DUMMIES
+# PULL-UP
 @pytest.mark.parametrize("side", OTHER)
-def test_keeper_held_by_own_output(side):
+def test_pull_up_branches(side):
+    paths = pull_up_paths(osm_pufsw_2(), side)
+    assert [len(path) for path in paths] == [2, 2]
+    for top, foot in paths:
+        assert foot.source == "VDD" and foot.gate in ("A", "B")
+        assert f"N_{side}" in (top.drain, top.source) and top.gate in ("C", "C_N")
+        assert top.width == foot.width == sizing.PULLUP_WIDTH
+    assert {path[1].gate for path in paths} == {"A", "B"}
+    assert {path[0].gate for path in paths} == {"C", "C_N"}
+
+
+@pytest.mark.parametrize("side", OTHER)
+def test_rail_is_static(side):
+    assert static_faults(osm_pufsw_2(), side) == []
+
+
+def test_swapped_pull_up_caught():
+    circuit = osm_pufsw_2()
+    flip = {"C": "C_N", "C_N": "C"}
+    circuit.devices = [dataclasses.replace(device, gate=flip[device.gate])
+                       if device.name.startswith("A_PU") and device.gate in flip else device
+                       for device in circuit.devices]
+    assert static_faults(circuit, "A")
+    assert static_faults(circuit, "B") == []
+
+
+@pytest.mark.parametrize("side", OTHER)
+def test_no_precharge_or_keeper(side):
     node = f"N_{side}"
-    pull_ups = [device for device in osm_pufsw_2().devices
-                if device.model == PMOS and {device.drain, device.source} == {node, "VDD"}]
-    assert {device.gate for device in pull_ups} == {f"F_{side}", f"Y_{side}"}
+    at_node = [device for device in rail(osm_pufsw_2(), side)
+               if device.model == PMOS and node in (device.drain, device.source)]
+    assert {device.gate for device in at_node} == {"C", "C_N"}
 
 
+# DUMMIES
 @pytest.mark.parametrize("side", OTHER)
 @pytest.mark.parametrize("model", SUPPLY)
 def test_row_end_dummies(side, model):
     devices = [device for device in rail(osm_pufsw_2(), side) if device.model == model]
     dummies = [device for device in devices if device.gate == SUPPLY[model]]
-    assert {device.drain for device in dummies} == {f"F_{side}", f"Y_{side}"}
+    assert {device.drain for device in dummies} == {SUPPLY[model], f"Y_{side}"}
     assert len(dummies) == 2
     for dummy in dummies:
         assert dummy.source == SUPPLY[model]
-        assert any(device.drain == dummy.drain and device.width == dummy.width
+        assert any(dummy.drain in (device.drain, device.source) and device.width == dummy.width
                    for device in devices if device not in dummies)
 
 

@@ -19,29 +19,18 @@ def test_kit_delay_by_hand():
 
 
 def test_area_ratio_by_hand():
-    # two sg13g2_mux2_1 of 4.80 x 3.78 um, the cell 4.80 x 7.56 um
+    # two sg13g2_mux2_1 of 4.80 x 3.78 um, the cell nine sites, 4.32 x 7.56 um
     text = datasheet.pufsw_2()
-    assert f"{4.80 * 7.56:.3f}" in text
+    assert f"{4.32 * 7.56:.3f}" in text
     assert f"{2 * 4.80 * 3.78:.3f}" in text
-    assert f"The ratio is {4.80 * 7.56 / (2 * 4.80 * 3.78):.3f}." in text
+    assert f"The ratio is {4.32 * 7.56 / (2 * 4.80 * 3.78):.3f}." in text
 
 
-def test_held_current_by_hand():
-    states = {"A&!B&!C": 1.22e8, "!A&!B&!C": 300.0}
-    assert datasheet.held_current_ua(states, 1.2, "A&!B&!C", "!A&!B&!C") == pytest.approx((1.22e8 - 300) / 1.2 * 1e-6)
-
-
-def test_held_current_of_a_missing_state_fails():
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.held_current_ua({"!A&!B&!C": 1.0}, 1.2, "A&!B&!C", "!A&!B&!C")
-
-
-def test_held_current_against_the_schematic_study():
-    # benches/stage_hold.py gives 102.0 uA for one held two-high rail at tt, 25 C, 1.20 V
-    # (doc/sizing.rst); the extracted cell's Liberty must agree within 5%
-    cell = datasheet._cell(ROOT / "lib" / "osmira_typ_1p20V_25C.lib", "osm_pufsw_2")
-    states = datasheet.leakage_states(cell)
-    assert datasheet.held_current_ua(states, 1.2, "A&!B&!C", "!A&!B&!C") == pytest.approx(102.0, rel=0.05)
+def test_held_state_leakage_is_shown():
+    # a held input draws leakage only, which the page gives beside the idle state's
+    text = datasheet.pufsw_2()
+    assert "leakage, A and B held high (pW)" in text
+    assert "held current" not in text
 
 
 def test_missing_liberty_fails(tmp_path):

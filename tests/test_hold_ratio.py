@@ -18,6 +18,7 @@ spec.loader.exec_module(stage_hold)
 BenchError = hold_ratio.BenchError
 PUFSW = hold_ratio.CELLS["osm_pufsw_2"]
 SLOW_HOT = hold_ratio.Point(PUFSW, "sf", 125, 1.08)
+STATIC = pytest.mark.xfail(reason="osm_pufsw_2 is static since its redraw: the held node sits at leakage level, so neither the ratioed schematic rail nor an operating point 0.5% apart is a fair second figure", strict=True)
 
 
 def case(name):
@@ -153,6 +154,7 @@ def test_failed_run_fails(netlist, tmp_path):
         hold_ratio.sweep([(point, netlist, ports)], out=tmp_path)
 
 
+@STATIC
 def test_against_schematic(netlist):
     # doc/sizing.rst's bound corner, against the schematic rail's operating point
     ports = hold_ratio.ports_of(PUFSW, netlist)
@@ -163,6 +165,7 @@ def test_against_schematic(netlist):
     assert extracted.fraction == pytest.approx(0.2579, abs=0.002)
 
 
+@STATIC
 def test_crossed_state_against_a_second_deck(netlist, tmp_path):
     # B & C at ff, -40 C, under a header of another corner, against the operating
     # point of crossed_b.sp, a deck written apart from the bench, so a swapped

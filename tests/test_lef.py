@@ -120,6 +120,6 @@ def test_pufsw_pins(pufsw):
 def test_pufsw_site_and_size(pufsw):
     site = load().site["osm_dh"]
     assert "  SITE osm_dh ;" in pufsw
-    assert "  SIZE 4.8 BY 7.56 ;" in pufsw
+    assert "  SIZE 4.32 BY 7.56 ;" in pufsw
     assert site["height"] == 7.56
-    assert 10 * site["width"] == pytest.approx(4.8)
+    assert 9 * site["width"] == pytest.approx(4.32)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from osmira import ROOT, libread
+from osmira import datasheet, ROOT, libread
 from osmira.char import CORNERS
 
 CASES = ROOT / "tests" / "cases" / "rail_energy"
@@ -281,6 +281,11 @@ def test_small_deck_figures(small):
         assert row["stage_delay"] == row["chain_delay"]
 
 
+RATIOED = pytest.mark.xfail(strict=True, reason="written for the ratioed rail, whose held current made most of the "
+                             "launch energy; osm_pufsw_2 is static since the rail study and holds leakage only")
+
+
+@RATIOED
 def test_small_deck_energy_against_the_hand(small):
     row = small["pufsw"]
     assert row["hand"] == near(row["energy"], rel=0.1)
@@ -291,12 +296,32 @@ def test_small_deck_energy_against_the_hand(small):
     assert 1.0 < mux["energy"] / mux["hand"] < 2.0
 
 
+@RATIOED
 def test_small_deck_currents_against_the_transient(small):
     row = small["pufsw"]
     assert row["held"] == near(row["tail_held"], rel=0.03)
     assert row["held"] == near(200e-6, rel=0.3)
     for row in small.values():
         assert row["idle"] == near(row["quiet_idle"], rel=0.03)
+
+
+def test_small_deck_static_energy_against_the_hand(small):
+    # a static stage holds nothing, so the hand sum is its outputs' C V^2, which
+    # leaves out short-circuit current and inner nodes, as for the kit mux
+    for row in small.values():
+        assert row["hand_held"] < 1e-3 * row["energy"]
+        assert 1.0 < row["energy"] / row["hand"] < 2.0
+
+
+def test_small_deck_currents_against_liberty(small):
+    # idle against the characterised leakage of every input low; the held figure
+    # also carries the load stage's gate leakage, so it is only held to leakage level
+    cell = datasheet._cell(ROOT / "lib" / "osmira_typ_1p20V_25C.lib", "osm_pufsw_2")
+    idle = datasheet.leakage_states(cell)["!A&!B&!C"] * 1e-12 / 1.2
+    row = small["pufsw"]
+    assert row["idle"] == near(idle, rel=0.03)
+    assert row["idle"] == near(row["quiet_idle"], rel=0.03)
+    assert row["held"] < 1e-9
 
 
 def liberty_rise(library, cell, related, output, loads):

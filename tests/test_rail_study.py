@@ -515,3 +515,15 @@ def test_energy_against_ngspice_integral(tmp_path):
     figures = study.chain_figures(wave, 1.2, launch, 2, "integral")
     assert figures["charge"] == pytest.approx(ngspice_charge, rel=0.01)
     assert 20e-15 < study.launch_energy(figures, 0.0, 1.2) < 200e-15
+
+
+def test_branch_way_is_the_drawn_switch():
+    # the chosen way must be the circuit that osm_pufsw_2 now draws, end dummies aside
+    from osmira.circuits import pufsw
+
+    def active(built):
+        return sorted((d.model, d.gate, frozenset((d.drain, d.source)), d.width, d.length)
+                      for d in built.devices if "VSS" != d.gate != "VDD")
+
+    way = next(way for way in study.WAYS if way.number == "4c")
+    assert active(study.circuit(way.design)) == active(pufsw.osm_pufsw_2())

@@ -36,3 +36,10 @@ def test_held_fraction(past, ok, flip):
     if flip:
         nodes.reverse()
     assert held_fraction_ok(max(nodes), vdd) is ok
+
+
+def test_switch_keeps_the_ratioed_tree_and_drive():
+    ratioed, static = sizing.stage(2), sizing.switch(2)
+    assert static.tree == ratioed.tree == tree_width(2)
+    assert (static.drive_n, static.drive_p) == (ratioed.drive_n, ratioed.drive_p)
+    assert static.pullup == sizing.PULLUP_WIDTH == 0.50

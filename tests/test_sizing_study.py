@@ -199,8 +199,8 @@ def test_area_by_hand():
     assert study.nmos_strip() == pytest.approx(0.96)
     assert study.pmos_strip() == pytest.approx(1.24)
     assert study.precharge_pad_limit() == pytest.approx(0.52)
-    # the drawn osm_pufsw_2 places its node contact 0.82 um from the VSS contact
-    assert study.stack_span(2) == pytest.approx(study.pufsw.X_NODE - study.pufsw.X_SRC_L)
+    # 2 x (0.08 + 0.11) + 2 x 0.13 + 0.18, the node contact of the ratioed osm_pufsw_2
+    assert study.stack_span(2) == pytest.approx(0.82)
     assert study.stack_span(3) == pytest.approx(0.82 + 0.13 + 0.18)
     assert study.area_note(study.PRESENT.rail(2)) == "1 finger, +0 gates, +0 sites"
     # 4 x 1.13 - 1.64 = 2.88 um, 6 sites; 4 x 0.82 - 1.64 = 1.64 um, 3.4 sites

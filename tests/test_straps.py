@@ -37,8 +37,9 @@ def test_spacing_and_transforms():
     assert lines["space_y"] == "0" and lines["inside_y"] == "1"
     assert lines["R0"] == "{1100 2200 1300 2400}"
     assert lines["MX"] == "{1100 9160 1300 9360}"
-    assert lines["MY"] == "{5500 2200 5700 2400}"
-    assert lines["R180"] == "{5500 9160 5700 9360}"
+    # the cell is 4320 dbu wide
+    assert lines["MY"] == "{5020 2200 5220 2400}"
+    assert lines["R180"] == "{5020 9160 5220 9360}"
     # the script ends on an orientation that rows never use
     assert code != 0 and "orientation R90 of osm_pufsw_2 is not handled" in text
 
@@ -61,15 +62,16 @@ def test_cell_under_strap_moves_left_when_nearer():
 
 
 def test_cell_under_strap_moves_right_when_nearer():
+    # the A strap starts 1.13 um into the cell, so 72.00 um is the first site 0.21 um clear
     code, text, found = place(70080)
     assert code == 0, text
-    assert found.groups() == ("71520", "60480", "FIRM")
+    assert found.groups() == ("72000", "60480", "FIRM")
 
 
 def test_turned_cell_moves_too():
     code, text, found = place(69120, orient="MX")
     assert code == 0, text
-    assert found.group(1) in ("66720", "71520")
+    assert found.group(1) in ("66720", "72000")
 
 
 def test_no_clear_site_fails():

@@ -1,9 +1,9 @@
 from dataclasses import dataclass, field
 
 # GRID
-# Slews are the kit's first five index points. Past about 0.9 ns a slow input
-# edge lets the rail fire more than once (the precharge and the tree fight
-# while the input is mid-rail), so max_transition stops at 0.6408 ns. Loads
+# Slews are the kit's first five index points, and max_transition stops at
+# 0.6408 ns. The ratioed rail fired twice past about 0.9 ns; the static one is
+# clean to 1.263 ns, which the grid does not reach yet. Loads
 # stop at 0.1 pF, about fifty following stages, because the drive is half a
 # kit X1 output.
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408)

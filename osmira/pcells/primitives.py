@@ -58,12 +58,14 @@ class Canvas:
         self.rect("Metal2", x - side, y - half - cap, x + side, y + half + cap)
 
     def via2(self, x, y):
+        """Via2 centred on (x, y) with vertical Metal2 and Metal3 pads as via1 draws them."""
         # Via2 and Metal3 take the same Vn and Mn values as Via1 and Metal2
         half = self.drc["v1_size"] / 2
         cap = self.drc["m2_v1_endcap"]
+        side = self.drc["m2_width"] / 2
         self.rect("Via2", x - half, y - half, x + half, y + half)
         for layer in ("Metal2", "Metal3"):
-            self.rect(layer, x - half - cap, y - half - cap, x + half + cap, y + half + cap)
+            self.rect(layer, x - side, y - half - cap, x + side, y + half + cap)
 
     def poly_contact(self, x, y):
         """Contact on GatPoly with its poly pad; the caller draws the Metal1."""

@@ -33,14 +33,16 @@ make test
 
 Both create the virtual environment .venv with the package and pytest on first use. Each step prints its wall time. `bash .ci/run` is what CI runs: it installs the Debian packages and then runs `make test`.
 
-Sign-off runs two of our benches: benches/hold_ratio.py (held precharge node over every process corner at -40 and 125 C) and benches/pufsw_balance.sp (rail and path balance of one stage). Four studies run outside sign-off, each covered by the unit tests:
+Sign-off runs two of our benches: benches/hold_ratio.py (the node of a held rail over every process corner at -40 and 125 C) and benches/pufsw_balance.sp (rail and path balance of one stage). The studies below run outside sign-off, each covered by the unit tests:
 
 | command | what it prints |
 | --- | --- |
-| `python3 benches/stage_hold.py` | the hold bound of one SRCMOS rail at schematic level, every hold corner |
-| `python3 benches/sizing_study.py` | hold margin, pulse width, held current, delay and area of candidate rail sizings |
+| `python3 benches/stage_hold.py` | the hold bound of one ratioed rail at schematic level, every hold corner |
+| `python3 benches/sizing_study.py` | hold margin, pulse width, held current, delay and area of candidate ratioed rail sizings |
 | `python3 benches/pufsw_chain.py` | skew of the two rails after one and eight extracted osm_pufsw_2 stages |
 | `python3 benches/slew_limit.py` | the largest input slew at which osm_pufsw_2 gives one clean edge |
+| `python3 benches/rail_study.py` | energy, held current, delay, hold, race coupling and logic of five ways to build the rail (14 minutes) |
+| `python3 benches/rail_energy.py` | launch energy, delay and held current of an eight-stage osm_pufsw_2 chain beside a kit mux chain |
 
 The demo block in blocks/demo is placed and routed by `make block` (OpenROAD-flow-scripts, into build/block), and sign-off's routed check reads its odb and GDS. `make demo-bench` runs its Icarus testbench, and `make race` (`python3 benches/routed_race.py`) prints the arrival difference of the two routed rails for three challenges from the block's extracted parasitics. The note doc/block.rst describes the block, its flow and its figures.
 
