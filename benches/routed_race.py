@@ -324,8 +324,8 @@ def simulate(nets, parasitics, corner, challenge, variant, netlist, kit_netlist,
 # HAND CALCULATION
 def liberty_cell(path, cell):
     try:
-        return libread.parse(Path(path).read_text(), str(path)).one("cell", cell)
-    except (OSError, libread.LibertyError) as err:
+        return libread.cell(path, cell)
+    except libread.LibertyError as err:
         raise BenchError(str(err)) from None
 
 
@@ -343,9 +343,9 @@ def arc(cell, output, related):
 
 def rise_cap(cell, pin):
     try:
-        return float(cell.one("pin", pin).attributes["rise_capacitance"]) * 1e-12
-    except (KeyError, ValueError, libread.LibertyError):
-        raise BenchError(f"{cell.name}: no rise_capacitance on {pin}") from None
+        return libread.rise_capacitance(cell, pin)
+    except libread.LibertyError as err:
+        raise BenchError(str(err)) from None
 
 
 def hand(nets, corner, challenge, variant, stage_lib, flop_lib):

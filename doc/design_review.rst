@@ -146,7 +146,7 @@ The architecture asks for the two racing halves to be mirror images about the VD
      - The LEF listed no cut shapes, so a router could not keep its vias clear of the cell's Via1 and Via2. The cell also takes Metal2 across its width and some Metal3 over the VDD rail.
      - low
      - Fixed for the cuts: the LEF writer now puts Via1 and Via2 into the pins and OBS. The Metal2 and Metal3 use stays, so routed instances of osm_pufsw_2 should stay few.
-     - ``signoff run`` lef check. Pending: ``osmira:routed``.
+     - ``signoff run`` lef check, and routed on osm_demo.
    * - 6
      - The platform's power grid drops via stacks from Metal1 rails to its straps. Where a strap crosses the cell, a stack on the VDD rail meets the challenge crossing or a data strap.
      - low
@@ -155,5 +155,88 @@ The architecture asks for the two racing halves to be mirror images about the VD
    * - 7
      - A data input launched alone couples into the other rail's node through the node-to-drive Metal1 over its gate (0.139 fF against 0.027 fF), so a straight and a crossed path timed one at a time differed by 0.48 ps.
      - low
-     - The node's Metal1 now reaches over both data gates. The pufsw_balance bench must launch A and B together and compare C = 0 with C = 1.
+     - The node's Metal1 reached over both data gates in the ratioed cell. In the static cell the node couples 0.160 fF to its crossed input and 0.050 fF to its straight one, because the drive gate runs beside the crossed data gate. The pufsw_balance bench launches A and B together and compares C = 0 with C = 1.
      - Spec row pufsw_balance launches A and B from one source and compares C = 0 with C = 1 on each rail: 0.0076 ps at typ, 0.0114 ps at slow on the static cell (0.0013 and 0.0004 ps on the ratioed cell).
+
+Review of the rail
+------------------
+
+The rail study (note Sizing, Rail study) proposed to retire the ratioed hold: a static complement of the tree in the branch form for racing rails, and a precharge re-armed by the falling inputs for cells where exactly one rail fires. One reviewer, given only the requirements and the architecture with that amendment, worked the cases below with schematic ngspice runs of their own (0.9 um pull-ups, inverter-sized drives, an inv_1-sized challenge driver). The branch form was drawn for osm_pufsw_2 with 0.50 um pull-ups. The re-armed precharge is not used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The amendment fixed the PMOS order (challenge device at the node, data device at VDD) but called the NMOS order only the mirror of the tree. With the tree's data NMOS at the node, skew out over in was 1.083 a stage and 1.94 over eight; with the challenge transistor at the node in both networks it was 1.000 and 1.000 to 1.002.
+     - high
+     - Held. The drawn cell has the challenge transistor at the node and the data transistor at VSS or VDD in both networks.
+     - tests/test_circuits.py: ``test_tree_is_balanced``, ``test_pull_up_branches``. Pending: ``todo:study:skew_transfer_extracted``.
+   * - 2
+     - Both rails share C and C_N, so one rail's node swing couples into the other through them. With C and C_N driven by an inv_1-sized output (as sg13g2_sdfrbp_1's Q and Q_N) and 5 fF, skew out over in was 1.035 a stage and 1.273 over eight; with an inv_4 driver it was 0.999 and 0.990. Ideal sources hide it.
+     - high
+     - Open. Each stage's C and C_N need a strong driver in the slice, and the benches must drive them through it.
+     - Pending: ``todo:bench:pufsw_skew``, ``todo:block:osm_puf8``.
+   * - 3
+     - The energy goal means two things. Launch alone, the branch form at 0.9 um pull-ups took 0.93 of the kit chain; launch plus return took 1.065.
+     - medium
+     - Held at 0.50 um pull-ups: the rail study's full cycle (launch, return and 10 ns after) is 0.89 of the kit chain and the extracted launch edge 0.86 (note Sizing). The full cycle is not measured on the extracted cell.
+     - ``python3 benches/rail_study.py``, ``python3 benches/rail_energy.py``. Pending: ``todo:bench:rail_energy_cycle``.
+   * - 4
+     - The PUF's launch-to-launch period is not in the plan, and the return is slower: 151 ps a stage at tt for 0.9 um pull-ups against 67.5 ps for the ratioed rail, 1.92 ns over eight stages at ss, -40 C.
+     - medium
+     - Open. The period, with the arbiter's reset, is set with osm_arb_2. The extracted static cell returns in 194.4 ps at typ and 307.1 ps at slow a stage (``python3 benches/pufsw_balance.py``).
+     - Pending: ``todo:block:osm_puf8``.
+   * - 5
+     - osm_wlatch_1 with a re-armed precharge: if D rises while R is high both outputs go high and the other node floats low; after D falls with R held, it drifts up and Y_T falls with no input change after 394 ns at ff, 125 C.
+     - high
+     - Held. The re-armed precharge is not used for osm_wlatch_1. Its rail is chosen when it is drawn, static or ratioed.
+     - Pending: ``todo:study:rail_other_cells``, ``todo:cell:osm_wlatch_1``.
+   * - 6
+     - osm_xor3sr_1: a re-armed precharge has no defined spacer for three input pairs, and a return in which one pair falls first floats the firing node. No precharge statement can be truthful. A switch-level check of the branch-form mirror found no floating or shorted node over all 27 pair states.
+     - high
+     - Held. The re-armed precharge is not used for osm_xor3sr_1; the branch-form mirror is the candidate.
+     - Pending: ``todo:study:rail_other_cells``, ``todo:cell:osm_xor3sr_1``.
+   * - 7
+     - osm_tdly_1 has one input, so a re-armed precharge would be one PMOS against the XOR3's stack and would track it differently over corners.
+     - medium
+     - Held. The tdly rail must be a device-for-device copy of the XOR3 rail, unused gates tied off.
+     - Pending: ``todo:cell:osm_tdly_1``.
+   * - 8
+     - Without the feedback inverter nothing self-resets, so wave_study and wlatch_pulse would judge an input-reset circuit.
+     - medium
+     - Open for the wave study; osm_pufsw_2 never relied on its self-reset in the PUF.
+     - Pending: ``todo:bench:wave_study``.
+   * - 9
+     - The xor3_keeper_cut fault assumes cross-coupled keepers; with keepers on their own output the precharge masks the cut.
+     - low
+     - Open until the XOR3's rail is chosen.
+     - Pending: ``todo:fault:xor3_keeper_cut``.
+   * - 10
+     - The pufsw_asymmetric patch swaps the challenge pins of rail A's tree only, which in a static rail gives a fight or a float rather than an asymmetric path. Logic still fails.
+     - low
+     - Kept as the plan words it; logic catches it (10 of 28 steps of Y_A differ). A swap in both networks of one rail is the cleaner fault.
+     - Fault pufsw_asymmetric in ``signoff run``.
+   * - 11
+     - hold_ratio becomes empty for a static rail, whose node is driven.
+     - low
+     - Kept running as a check that the held node is low: 2.8e-5 VDD. Its two tests against the ratioed schematic are kept as expected failures.
+     - Spec row hold_ratio; tests/test_hold_ratio.py.
+   * - 12
+     - The study has no balance columns.
+     - low
+     - Covered on the extracted cell by pufsw_balance: 0.0076 ps at typ, 0.0114 ps at slow.
+     - Spec row pufsw_balance.
+
+The reviewer found these sound:
+
+- No input state shorts a branch-form node. It floats only with C and C_N both high and A and B both low, or C and C_N both low and A and B both high.
+- A scan flop's Q and Q_N overlap for 20 to 59 ps while the challenge changes, and no output moves by more than 4 mV.
+- With ideal challenge sources the skew transfer stays 1.000 to 1.012 over eight stages at ss 125 C, ff -40 C, sf 125 C and fs -40 C.
+- Rail and path balance is 0.000 ps in the schematic.
+- The held current of one stage is below the kit mux pair's at tt and at ff, 125 C.

@@ -87,6 +87,23 @@ def parse(text, where="liberty"):
     return top
 
 
+def cell(path, name):
+    """The cell group called name in the Liberty file at path."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise LibertyError(f"cannot read {path}: {err}") from None
+    return parse(text, str(path)).one("cell", name)
+
+
+def rise_capacitance(cell_group, pin):
+    """A pin's rise_capacitance in farads (Liberty in pF)."""
+    try:
+        return float(cell_group.one("pin", pin).attributes["rise_capacitance"]) * 1e-12
+    except (KeyError, ValueError):
+        raise LibertyError(f"{cell_group.name}: no rise_capacitance on {pin}") from None
+
+
 def numbers(text):
     try:
         return [float(word) for word in re.split(r"[,\s]+", text.strip()) if word]

@@ -36,22 +36,27 @@ def far_end(device, net):
     return device.source if net == device.drain else device.drain
 
 
-def branches(circuit, side):
-    """Every NMOS channel path from the rail's node to VSS, listed from the node down."""
+def channel_paths(circuit, side, model, rail, other):
+    """Every channel path of model devices from the rail's node to rail, listed from the node."""
     found = []
 
     def walk(net, path, seen):
-        if net == "VSS":
+        if net == rail:
             found.append(path)
             return
         for device in circuit.devices:
-            if device.model == NMOS and device not in path and net in (device.drain, device.source):
+            if device.model == model and device not in path and net in (device.drain, device.source):
                 end = far_end(device, net)
-                if end not in seen and end != "VDD":
+                if end not in seen and end != other:
                     walk(end, path + [device], seen | {end})
 
     walk(f"N_{side}", [], {f"N_{side}"})
     return found
+
+
+def branches(circuit, side):
+    """Every NMOS channel path from the rail's node to VSS, listed from the node down."""
+    return channel_paths(circuit, side, NMOS, "VSS", "VDD")
 
 
 def pulls_down(circuit, node, level):
@@ -107,20 +112,7 @@ def static_faults(circuit, side):
 
 def pull_up_paths(circuit, side):
     """Every PMOS channel path from the rail's node to VDD, listed from the node up."""
-    found = []
-
-    def walk(net, path, seen):
-        if net == "VDD":
-            found.append(path)
-            return
-        for device in circuit.devices:
-            if device.model == PMOS and device not in path and net in (device.drain, device.source):
-                end = far_end(device, net)
-                if end not in seen and end != "VSS":
-                    walk(end, path + [device], seen | {end})
-
-    walk(f"N_{side}", [], {f"N_{side}"})
-    return found
+    return channel_paths(circuit, side, PMOS, "VDD", "VSS")
 
 
 def mismatches(circuit, side):
