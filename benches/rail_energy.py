@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from osmira import libread, spice  # noqa: E402
 from osmira.char import CORNERS, DELAY_LEVEL, SETTLED, SLEW_HIGH, SLEW_LOW  # noqa: E402
-from osmira.char.measure import MeasureError, crossing, crossings, integral, read_wrdata, value_at  # noqa: E402
+from osmira.char.measure import MeasureError, crossing, crossings, integral, mean, read_wrdata, value_at  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
 KIT = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
@@ -207,10 +207,6 @@ def deck(chain, corner, challenge, stages, netlists, paths):
 
 
 # MEASURES
-def mean(time, values, start, stop):
-    return integral(time, values, start, stop) / (stop - start)
-
-
 def settled_at(time, volts, final, band, after):
     """Time after which volts stays within band of final to the end of the run, and not before after."""
     if abs(volts[-1] - final) > band:
@@ -331,48 +327,21 @@ def _figures(text, operating, corner, challenge, stages, label):
 
 
 # HAND CALCULATION
-def liberty_cell(path, cell):
-    try:
-        return libread.cell(path, cell)
-    except libread.LibertyError as err:
-        raise BenchError(str(err)) from None
-
-
-def rise_cap(cell, pin):
-    try:
-        return libread.rise_capacitance(cell, pin)
-    except libread.LibertyError as err:
-        raise BenchError(str(err)) from None
-
-
-def farads(word):
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12}.get(word[-1].lower(), 1.0)
-    try:
-        return float(word[:-1] if scale != 1.0 else word) * scale
-    except ValueError:
-        raise BenchError(f"capacitor value {word!r} is not a number") from None
-
-
 def port_wiring(text, cell, port):
     """Sum of the capacitors (C lines) on one port of a .subckt."""
     try:
-        ports, _ = spice.subckt(text, cell)
+        ports, body = spice.subckt_body(text, cell)
+        if port not in ports:
+            raise BenchError(f"{cell}: no port {port}")
+        total = 0.0
+        for words in body:
+            if words[0][0] in "cC" and port in words[1:3]:
+                if len(words) < 4:
+                    raise BenchError(f"{cell}: capacitor line {' '.join(words)!r} has no value")
+                total += spice.value(words[3])
+        return total
     except spice.SpiceError as err:
         raise BenchError(str(err)) from None
-    if port not in ports:
-        raise BenchError(f"{cell}: no port {port}")
-    inside, total = False, 0.0
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line.strip(), re.I):
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            break
-        elif inside and words and words[0][0] in "cC" and port in words[1:3]:
-            if len(words) < 4:
-                raise BenchError(f"{cell}: capacitor line {line.strip()!r} has no value")
-            total += farads(words[3])
-    return total
 
 
 def output_caps(chain, cells, netlists):
@@ -380,7 +349,7 @@ def output_caps(chain, cells, netlists):
     caps = {}
     for rail in "ab":
         cell, pin = chain.driver(f"y{rail}")
-        load = sum(rise_cap(cells[receiver], name) for receiver, name in chain.receivers(rail))
+        load = sum(libread.rise_capacitance(cells[receiver], name) for receiver, name in chain.receivers(rail))
         caps[rail] = load + port_wiring(netlists[cell], cell, pin)
     return caps
 
@@ -429,7 +398,7 @@ def measure(stages, corners, challenges, kit_root, chains=None):
     chains = list(CHAINS.values()) if chains is None else chains
     netlists, paths = load_netlists(chains)
     libraries = {corner: liberty_paths(corner, kit_root) for corner in corners}
-    cells = {(corner, chain.cell): liberty_cell(libraries[corner][chain.cell], chain.cell)
+    cells = {(corner, chain.cell): libread.cell(libraries[corner][chain.cell], chain.cell)
              for corner in corners for chain in chains}
     points = [(chain, corner, challenge) for corner in corners for challenge in challenges for chain in chains]
     with tempfile.TemporaryDirectory(prefix="rail_energy-") as folder:
@@ -500,7 +469,7 @@ def main(argv=None):
     began = clock.monotonic()
     try:
         rows = measure(args.stages, corners, challenges, kit_root)
-    except BenchError as err:
+    except (BenchError, libread.LibertyError) as err:
         print(f"rail_energy: {err}", file=sys.stderr)
         return 2
     report(rows, args.stages)

@@ -213,31 +213,15 @@ def subckt(design):
 
 
 # AREA
-def length_um(text):
-    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([un]?)", text)
-    if not match:
-        raise StudyError(f"length {text!r} is not a number")
-    return float(match.group(1)) * {"u": 1.0, "n": 1e-3, "": 1e6}[match.group(2)]
-
-
 def devices(text, cell):
     """(model, gate, w um, l um) of every MOS in one .subckt of text."""
-    found, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0][0] in "XxMm" and len(words) > 5 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+    found = []
+    for words in spice.subckt_body(text, cell)[1]:
+        if words[0][0] in "XxMm" and len(words) > 5 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             if "w" not in sizes or "l" not in sizes:
                 raise StudyError(f"{cell}: {words[0]} has no w or l")
-            found.append((words[5], words[2], length_um(sizes["w"]), length_um(sizes["l"])))
+            found.append((words[5], words[2], spice.value(sizes["w"]) * 1e6, spice.value(sizes["l"]) * 1e6))
     if not found:
         raise StudyError(f"no devices in {cell}")
     return found
@@ -467,10 +451,6 @@ def edges(times, values, level):
     return rise, fall
 
 
-def mean(times, values, start, stop):
-    return measure.integral(times, values, start, stop) / (stop - start)
-
-
 def chain_figures(wave, vdd, launch, stages, label):
     """Edges and pulses of every output, the held current and, for a metered run, the supply's charge."""
     times, level = wave["time"], vdd / 2
@@ -490,7 +470,7 @@ def chain_figures(wave, vdd, launch, stages, label):
         for values in outputs:
             if min(measure.value_at(times, values, at) for at in (start, end)) < (1 - RAIL_SHARE) * vdd:
                 raise StudyError(f"{label}: the last stage has not risen {HELD_WINDOW * 1e9:g} ns before the end")
-        found["held"] = mean(times, delivered, start, end)
+        found["held"] = measure.mean(times, delivered, start, end)
 
     # supply charge over the whole run, back at idle at its end
     if launch.metered:

@@ -322,13 +322,6 @@ def simulate(nets, parasitics, corner, challenge, variant, netlist, kit_netlist,
 
 
 # HAND CALCULATION
-def liberty_cell(path, cell):
-    try:
-        return libread.cell(path, cell)
-    except libread.LibertyError as err:
-        raise BenchError(str(err)) from None
-
-
 def arc(cell, output, related):
     """(cell_rise, rise_transition) tables of one arc that has no when."""
     found = [timing for timing in cell.one("pin", output).all("timing")
@@ -341,17 +334,10 @@ def arc(cell, output, related):
         raise BenchError(str(err)) from None
 
 
-def rise_cap(cell, pin):
-    try:
-        return libread.rise_capacitance(cell, pin)
-    except libread.LibertyError as err:
-        raise BenchError(str(err)) from None
-
-
 def hand(nets, corner, challenge, variant, stage_lib, flop_lib):
     """(t_a, t_b) in seconds from Liberty tables along each path, plus Elmore delays of the routed wires."""
-    cell, flop = liberty_cell(stage_lib, CELL), liberty_cell(flop_lib, FLOP)
-    pin_caps = {"A": rise_cap(cell, "A"), "B": rise_cap(cell, "B"), "D": rise_cap(flop, "D")}
+    cell, flop = libread.cell(stage_lib, CELL), libread.cell(flop_lib, FLOP)
+    pin_caps = {pin: libread.rise_capacitance(group, pin) for group, pin in ((cell, "A"), (cell, "B"), (flop, "D"))}
 
     def receivers(net):
         return {pin.name: pin_caps[pin.name.split(":")[1]] for pin in net.pins if pin.direction == "I"}
@@ -452,7 +438,7 @@ def main(argv=None):
         return 2
     try:
         rows, parasitics = measure(args.spef, corners, args.netlist, kit_root)
-    except BenchError as err:
+    except (BenchError, libread.LibertyError) as err:
         print(f"routed_race: {err}", file=sys.stderr)
         return 2
 

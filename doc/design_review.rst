@@ -176,7 +176,7 @@ The rail study (note Sizing, Rail study) proposed to retire the ratioed hold: a 
      - The amendment fixed the PMOS order (challenge device at the node, data device at VDD) but called the NMOS order only the mirror of the tree. With the tree's data NMOS at the node, skew out over in was 1.083 a stage and 1.94 over eight; with the challenge transistor at the node in both networks it was 1.000 and 1.000 to 1.002.
      - high
      - Held. The drawn cell has the challenge transistor at the node and the data transistor at VSS or VDD in both networks.
-     - tests/test_circuits.py: ``test_tree_is_balanced``, ``test_pull_up_branches``. Pending: ``todo:study:skew_transfer_extracted``.
+     - tests/test_circuits.py: ``test_branches_challenge_at_the_node``. Pending: ``todo:study:skew_transfer_extracted``.
    * - 2
      - Both rails share C and C_N, so one rail's node swing couples into the other through them. With C and C_N driven by an inv_1-sized output (as sg13g2_sdfrbp_1's Q and Q_N) and 5 fF, skew out over in was 1.035 a stage and 1.273 over eight; with an inv_4 driver it was 0.999 and 0.990. Ideal sources hide it.
      - high
@@ -188,7 +188,7 @@ The rail study (note Sizing, Rail study) proposed to retire the ratioed hold: a 
      - Held at 0.50 um pull-ups: the rail study's full cycle (launch, return and 10 ns after) is 0.89 of the kit chain and the extracted launch edge 0.86 (note Sizing). The full cycle is not measured on the extracted cell.
      - ``python3 benches/rail_study.py``, ``python3 benches/rail_energy.py``. Pending: ``todo:bench:rail_energy_cycle``.
    * - 4
-     - The PUF's launch-to-launch period is not in the plan, and the return is slower: 151 ps a stage at tt for 0.9 um pull-ups against 67.5 ps for the ratioed rail, 1.92 ns over eight stages at ss, -40 C.
+     - The architecture gives the PUF no launch-to-launch period, and the return is slower: 151 ps a stage at tt for 0.9 um pull-ups against 67.5 ps for the ratioed rail, 1.92 ns over eight stages at ss, -40 C.
      - medium
      - Open. The period, with the arbiter's reset, is set with osm_arb_2. The extracted static cell returns in 194.4 ps at typ and 307.1 ps at slow a stage (``python3 benches/pufsw_balance.py``).
      - Pending: ``todo:block:osm_puf8``.
@@ -220,7 +220,7 @@ The rail study (note Sizing, Rail study) proposed to retire the ratioed hold: a 
    * - 10
      - The pufsw_asymmetric patch swaps the challenge pins of rail A's tree only, which in a static rail gives a fight or a float rather than an asymmetric path. Logic still fails.
      - low
-     - Kept as the plan words it; logic catches it (10 of 28 steps of Y_A differ). A swap in both networks of one rail is the cleaner fault.
+     - Kept, because the architecture's fault swaps the challenge pin in one tree. Logic catches it, with 10 of 28 steps of Y_A differing. A swap in both networks of one rail would be the cleaner fault.
      - Fault pufsw_asymmetric in ``signoff run``.
    * - 11
      - hold_ratio becomes empty for a static rail, whose node is driven.

@@ -82,8 +82,20 @@ def figures(text, names, label="deck"):
     return found
 
 
-def subckt(text, cell):
-    """Port names and the set of net names (lower case) of one .subckt."""
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?", re.I)
+
+
+def value(word):
+    """A SPICE number with its scale suffix (0.5u, 2f, 1meg), in SI units."""
+    match = VALUE.fullmatch(word)
+    if not match:
+        raise SpiceError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def subckt_body(text, cell):
+    """(port names, element lines) of one .subckt, continuation lines joined and comments left out."""
     lines = text.replace("\n+", " ").splitlines()
     starts = [index for index, line in enumerate(lines)
               if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line.strip(), re.I)]
@@ -91,11 +103,20 @@ def subckt(text, cell):
         raise SpiceError(f"{cell}: {len(starts)} .subckt definitions in the netlist")
     header = lines[starts[0]].split()
     ports = [word for word in header[2:] if "=" not in word]
-    nets = {port.lower() for port in ports}
+    body = []
     for line in lines[starts[0] + 1:]:
         words = line.split()
         if words and words[0].lower() == ".ends":
-            return ports, nets
+            return ports, body
         if words and not line.lstrip().startswith("*"):
-            nets.update(word.lower() for word in words[1:] if "=" not in word)
+            body.append(words)
     raise SpiceError(f"{cell}: .subckt has no .ends")
+
+
+def subckt(text, cell):
+    """Port names and the set of net names (lower case) of one .subckt."""
+    ports, body = subckt_body(text, cell)
+    nets = {port.lower() for port in ports}
+    for words in body:
+        nets.update(word.lower() for word in words[1:] if "=" not in word)
+    return ports, nets

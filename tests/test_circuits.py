@@ -143,11 +143,15 @@ def test_rails_are_mirror_images():
 
 # TREE
 @pytest.mark.parametrize("side", OTHER)
-def test_tree_is_balanced(side):
-    paths = branches(osm_pufsw_2(), side)
+@pytest.mark.parametrize("network", ["tree", "pull-up"])
+def test_branches_challenge_at_the_node(side, network):
+    # both networks: two branches, each with its data device at the rail and
+    # its challenge device at the node
+    walk, rail = {"tree": (branches, "VSS"), "pull-up": (pull_up_paths, "VDD")}[network]
+    paths = walk(osm_pufsw_2(), side)
     assert [len(path) for path in paths] == [2, 2]
     for top, foot in paths:
-        assert foot.source == "VSS" and foot.gate in ("A", "B")
+        assert foot.source == rail and foot.gate in ("A", "B")
         assert f"N_{side}" in (top.drain, top.source) and top.gate in ("C", "C_N")
     assert {path[1].gate for path in paths} == {"A", "B"}
     assert {path[0].gate for path in paths} == {"C", "C_N"}
@@ -173,15 +177,9 @@ def test_asymmetric_tree_caught():
 
 # PULL-UP
 @pytest.mark.parametrize("side", OTHER)
-def test_pull_up_branches(side):
-    paths = pull_up_paths(osm_pufsw_2(), side)
-    assert [len(path) for path in paths] == [2, 2]
-    for top, foot in paths:
-        assert foot.source == "VDD" and foot.gate in ("A", "B")
-        assert f"N_{side}" in (top.drain, top.source) and top.gate in ("C", "C_N")
-        assert top.width == foot.width == sizing.PULLUP_WIDTH
-    assert {path[1].gate for path in paths} == {"A", "B"}
-    assert {path[0].gate for path in paths} == {"C", "C_N"}
+def test_pull_up_width(side):
+    widths = {device.width for path in pull_up_paths(osm_pufsw_2(), side) for device in path}
+    assert widths == {sizing.PULLUP_WIDTH}
 
 
 @pytest.mark.parametrize("side", OTHER)

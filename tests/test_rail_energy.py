@@ -184,8 +184,8 @@ def test_missing_netlist(tmp_path, monkeypatch):
 
 def test_wrong_kit():
     path = bench.liberty_paths(TYP, "nokit")["sg13g2_mux2_1"]
-    with pytest.raises(bench.BenchError):
-        bench.liberty_cell(path, "sg13g2_mux2_1")
+    with pytest.raises(libread.LibertyError, match="nokit"):
+        libread.cell(path, "sg13g2_mux2_1")
 
 
 def test_failed_run_exits_non_zero(monkeypatch):
@@ -261,7 +261,7 @@ def test_port_wiring():
     assert bench.port_wiring(text, "osm_pufsw_2", "A") == near(0.03e-15 + 5e-15)
     with pytest.raises(bench.BenchError, match="no port"):
         bench.port_wiring(text, "osm_pufsw_2", "Y_B")
-    with pytest.raises(bench.BenchError, match="not a number"):
+    with pytest.raises(bench.BenchError, match="not a SPICE number"):
         bench.port_wiring(text.replace("2f", "2x"), "osm_pufsw_2", "Y_A")
 
 
@@ -326,11 +326,11 @@ def test_small_deck_currents_against_liberty(small):
 
 def liberty_rise(library, cell, related, output, loads):
     """cell_rise of the arc with no when, at the ramp's slew and the Liberty caps of the pins loads."""
-    group = bench.liberty_cell(library, cell)
+    group = libread.cell(library, cell)
     arcs = [timing for timing in group.one("pin", output).all("timing")
             if timing.attributes.get("related_pin") == related and "when" not in timing.attributes]
     assert len(arcs) == 1
-    load = sum(bench.rise_cap(group, pin) for pin in loads)
+    load = sum(libread.rise_capacitance(group, pin) for pin in loads)
     return libread.table(arcs[0].one("cell_rise")).at(bench.RAMP_SLEW_PS * 1e-3, load * 1e12) * 1e-9
 
 

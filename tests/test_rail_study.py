@@ -48,7 +48,7 @@ def ngspice():
     assert shutil.which("ngspice"), "ngspice is not on PATH, so the study cannot run"
 
 
-# MEASUREMENT, BY HAND
+# MEASUREMENT, ON WAVEFORMS WRITTEN APART
 
 def test_chain_case_by_hand():
     figures = chain_case(case("chain_good.txt"))
@@ -415,8 +415,9 @@ def test_area_by_hand():
 
 
 def test_bad_length():
-    with pytest.raises(StudyError, match="not a number"):
-        study.length_um("0.9x")
+    text = ".subckt cell a y vdd vss\nX1 y a vss vss sg13_lv_nmos w=0.9x l=0.13u\n.ends\n"
+    with pytest.raises(spice.SpiceError, match="not a SPICE number"):
+        study.devices(text, "cell")
 
 
 def test_deck_names_every_stage():

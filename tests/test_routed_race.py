@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from osmira import ROOT, spef
+from osmira import ROOT, libread, spef
 from osmira.char import CORNERS
 
 CASES = ROOT / "tests" / "cases" / "routed_race"
@@ -195,7 +195,7 @@ def test_arrivals_refused(name, message):
 
 # HAND CALCULATION
 def test_arc_with_a_when_only_is_refused():
-    cell = race.liberty_cell(ROOT / "lib" / "osmira_typ_1p20V_25C.lib", "osm_pufsw_2")
+    cell = libread.cell(ROOT / "lib" / "osmira_typ_1p20V_25C.lib", "osm_pufsw_2")
     race.arc(cell, "Y_A", "B")
     with pytest.raises(race.BenchError, match="0 arcs"):
         race.arc(cell, "Y_A", "C")

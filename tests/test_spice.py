@@ -56,3 +56,23 @@ def test_subckt_ports_and_nets():
 def test_subckt_missing_twice_or_open_fails(text):
     with pytest.raises(spice.SpiceError):
         spice.subckt(text, "cell")
+
+
+@pytest.mark.parametrize("word, expected", [
+    ("0.9u", 0.9e-6), ("130n", 130e-9), ("2f", 2e-15), ("1.5e-15", 1.5e-15), ("3meg", 3e6), ("4MEG", 4e6), ("-1m", -1e-3),
+])
+def test_value_with_scale(word, expected):
+    assert spice.value(word) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("word", ["0.9x", "u", "", "1..2f", "2ff"])
+def test_value_garbled_fails(word):
+    with pytest.raises(spice.SpiceError, match="not a SPICE number"):
+        spice.value(word)
+
+
+def test_subckt_body_skips_comments_and_joins_lines():
+    text = ".subckt cell a y\n* note\nC1 a 0\n+ 2f\n.ends\n"
+    ports, body = spice.subckt_body(text, "cell")
+    assert ports == ["a", "y"] and body == [["C1", "a", "0", "2f"]]
+

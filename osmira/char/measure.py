@@ -139,12 +139,16 @@ def edge(waves, pin, vdd, rising, start, stop, reference, label):
     return middle - reference, high - low
 
 
+def mean(time, values, start, stop):
+    """Time average of values over [start, stop]."""
+    return integral(time, values, start, stop) / (stop - start)
+
+
 def standing(time, values, start, stop):
     """Mean over the last TAIL of [start, stop]. ngspice's current alternates
     from one time point to the next in a settled tail, so one sample is not
     the standing current."""
-    tail = stop - TAIL * (stop - start)
-    return integral(time, values, tail, stop) / (stop - tail)
+    return mean(time, values, stop - TAIL * (stop - start), stop)
 
 
 def dip(waves, pin, vdd, start, stop, label):
