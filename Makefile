@@ -1,5 +1,5 @@
 PYTHON ?= .venv/bin/python
-CELLS = osm_pufsw_2
+CELLS = osm_pufsw_2 osm_arb_2
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:

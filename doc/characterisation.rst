@@ -1,11 +1,11 @@
 Characterisation
 ================
 
-Liberty for osmira cells comes from our own ngspice runs on the netlist that ``signoff extract`` writes, the same netlist that signoff's logic and arcs checks simulate again. One command makes both corners::
+Liberty for osmira cells comes from our own ngspice runs on the netlist that ``signoff extract`` writes, the same netlist that signoff's logic and arcs checks simulate again. One command characterises one cell at both corners::
 
-    python -m osmira.char osm_pufsw_2 --corner typ,slow --lib build/lib
+    python -m osmira.char osm_arb_2 --corner typ,slow --lib build/lib
 
-It extracts the cell, writes one deck for each case and corner into build/char/CELL/ with a manifest, runs the decks in parallel (one ngspice thread each, as many decks as cores), measures every waveform in Python and writes lib/osmira_typ_1p20V_25C.lib and lib/osmira_slow_1p08V_125C.lib. ``make char`` runs it into build/lib, and ``make views`` commits the result, then rebuilds the Verilog models, whose specify delays are read from the typical Liberty, and the datasheets (``python -m osmira.datasheet CELL``). signoff's ``rebuilt`` check holds the committed Liberty and datasheets to a fresh build in every CI run.
+It extracts the cell, writes one deck for each case and corner into build/char/CELL/ with a manifest, runs the decks and the constraint searches in parallel (one ngspice thread each, as many at once as ``--jobs``, by default the cores), measures every waveform in Python and keeps the cell's Liberty groups as one fragment a corner (build/char/CELL/typ.lib and slow.lib). Each corner's library, lib/osmira_typ_1p20V_25C.lib and lib/osmira_slow_1p08V_125C.lib, is then written from the fragments of every cell in the table of ``osmira.char`` that has one, in the table's order. A run of one cell therefore replaces only that cell's groups, and a failed run keeps the cell's last fragment. ``make char`` runs every cell in turn into build/lib, and ``make views`` commits the result, then rebuilds the Verilog models, whose specify delays are read from the typical Liberty, and the datasheets (``python -m osmira.datasheet CELL``). signoff's ``rebuilt`` check holds the committed Liberty and datasheets to a fresh build in every CI run.
 
 Corners
 -------
@@ -42,7 +42,7 @@ osm_pufsw_2 has eleven cases at each corner:
 
 C may change while A and B are high. Both outputs should then stand high, and ``python3 benches/challenge_hazard.py`` runs that case over the grid: the largest dip is 0.24% of the supply at typ and 0.30% at slow, both at 18.6 ps and 1 fF. The ratioed rail that osm_pufsw_2 had before the rail study dipped 39% at 96.6 ps and pulsed fully from 329.4 ps, because its tree lost to the precharge during the crossover. The static rail has no precharge to lose to. The PUF still changes its challenge only while the chain is low.
 
-A case's delay and slew tables are those of its slowest side state at each point, as signoff expects of an arc with no ``when``. Energy is the mean of the side states. A leakage deck takes the operating point of all eight legal states at once, one instance and supply each.
+A case's delay and slew tables are those of its slowest side state at each point, as signoff expects of an arc with no ``when``. Energy is the mean of the side states. A leakage deck takes the operating point of all legal states at once, one instance and supply each.
 
 Grid and input slew limit
 -------------------------
@@ -58,9 +58,177 @@ Measurement
 - An output that should stand must start and end at its rail and move by less than half the supply. The command prints the largest such move at each corner (0.6% at typ and 0.8% at slow, both at 18.6 ps and 1 fF).
 - Energy of an edge is the supply's energy over the edge's window, less the supply's standing current at the end of the window times the window, less CV2/2 of each output that switched, as signoff's manual defines it. The standing current is the mean over the last 10% of the window, because ngspice's supply current alternates between time points in a settled tail and one sample moved an edge by up to 2.3 fJ at 100 fF. Where both outputs switch (the C cases), each output's internal power takes half. Energy is written under C and not again under C_N, so a power tool that sees both pins toggle does not count it twice.
 - Pin capacitance is the input source's charge over the swing, less its standing current, at 1 fF and the two fastest slews, averaged.
-- Leakage is given for each legal state. A held input draws the leakage of its state.
+- Leakage is given for each legal state. An input held high is fed from its state's own supply, so the figure is the power of every source, the inputs' gate leakage included, as signoff's arcs check counts it. This adds about 90 pW at typ for each data input of osm_pufsw_2 held high (A and B high with C low went from 131 to 314 pW). No table moved.
 
-A missing extraction, a failed or garbled ngspice run, a waveform file that is missing or unreadable, or an edge that does not finish stops the command with a message, and no Liberty is written.
+A missing extraction, a failed or garbled ngspice run, a waveform file that is missing or unreadable, an edge that does not finish, a stored state that does not hold or a constraint point without a window stops the command with a message, and no Liberty is written.
+
+The arbiter latch osm_arb_2
+---------------------------
+
+osm_arb_2 is a cross-coupled NAND latch whose inner nodes N_A and N_B (labelled in the layout, so named in the extraction) feed a Seitz filter. Q rises if A rose first and QB if B did, and both fall when A and B fall. Its Liberty model is a latch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty item
+     - value
+   * - ``latch (IQ,IQN)``
+     - enable ``!B``, data_in ``A``, clear ``!A``
+   * - Q
+     - function ``IQ``
+   * - QB
+     - function ``B & !IQ``
+   * - B
+     - ``clock : true``, as the kit's sg13g2_dllrq_1 marks its enable
+
+Cases
+~~~~~
+
+Each case is a deck over the 5 by 5 grid, as for osm_pufsw_2. Two of them start from a stored state, set with ``.ic`` on N_A and N_B in the extraction (``v(xdut.n_a)``, ``v(xdut.n_b)``). The initial operating point holds the nodes there, and the transient releases them. Every other case starts from the state that its held inputs give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - held
+     - first edge
+     - second edge
+   * - A_b0
+     - B low
+     - A rises, Q rises
+     - A falls, Q falls
+   * - B_a0
+     - A low
+     - B rises, QB rises
+     - B falls, QB falls
+   * - A_b1
+     - B high (B won)
+     - A rises, nothing moves
+     - A falls, nothing moves
+   * - B_a1
+     - A high (A won)
+     - B rises, nothing moves
+     - B falls, nothing moves
+   * - B_a1_won
+     - A high, B won (N_B low)
+     - B falls, Q rises and QB falls
+     - B rises, nothing moves
+   * - A_b1_won
+     - B high, A won (N_A low)
+     - A falls, Q falls and QB rises
+     - A rises, nothing moves
+
+A window in which nothing should move is measured like any output that should stand. The largest move that the command prints is 3.5% of the supply at typ and 4.6% at slow, at 18.6 ps and 1 fF, in A_b1 and B_a1.
+
+Arcs
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - related pin
+     - timing_type
+     - timing_sense
+     - tables
+     - from
+   * - Q
+     - A
+     - combinational
+     - positive_unate
+     - rise and fall
+     - A_b0, and A_b1_won for the fall
+   * - Q
+     - B
+     - falling_edge
+     - negative_unate
+     - rise
+     - B_a1_won
+   * - QB
+     - B
+     - combinational
+     - positive_unate
+     - rise and fall
+     - B_a0, and B_a1_won for the fall
+   * - QB
+     - A
+     - preset
+     - negative_unate
+     - rise
+     - A_b1_won
+   * - A
+     - B
+     - setup_rising
+     -
+     - rise_constraint, fall_constraint
+     - constraint search
+   * - A
+     - B
+     - hold_rising
+     -
+     - rise_constraint, fall_constraint
+     - constraint search
+
+The fall of Q from A is the slower of A falling with B low and A falling after it won. The edge arcs have only the output edge that can occur. Where both outputs switch, each output's internal power takes half the edge's energy, as in the C cases of osm_pufsw_2. A's and B's own energy, where nothing moves, is written under ``when : "B&QB"`` and ``when : "A&Q"``.
+
+The leakage states are A and B low, each input high alone, and both high with Q stored and with QB stored. The stored states are set with ``.nodeset`` on N_A and N_B of their instance, and the run prints Q and QB of every state and stops unless each is within 2% of the rail the state names. The ``when`` of each state names Q and QB as well as the inputs.
+
+Constraints
+~~~~~~~~~~~
+
+Setup is the least time by which A's rising edge may come before B's for A to win, and hold is the least time by which A's rising edge may follow B's for B to win. Both are taken between 50% crossings at 1 fF on both outputs, in a 3 by 3 table of A's slew by B's slew (18.6, 174 and 640.8 ps), and negative values are legal. A trial passes when the winner ends within 2% of VDD and the other output never reaches half the supply and ends low, which is the judgement of signoff's arcs check. Each trial is one self-contained deck that runs on for 1 ns (1.6 ns at slow) after the later edge has ended. On the schematic, 0.01 ps from the balance at slow with both slews at 640.8 ps, the winner crossed half the supply 0.45 ns after that. A trial that lands on the balance itself stays metastable to the end and fails.
+
+The search at each point follows the second review's case 5:
+
+- Both ends of a starting window are simulated first. The window is 0 +- 8 ps at the first point and the result of the point before it +- 2 ps at the others. The points are taken in a snake order, so that the point before is a grid neighbour.
+- While both ends pass, the window doubles downwards, and while both fail, upwards. After 8 doublings without one passing and one failing end, the command stops with a message naming the point. A window whose low end passes and high end fails also stops it.
+- The window is then halved until it is at most 0.5 ps wide, and the passing end is the table's value.
+
+A falling A is the latch's clear, which leaves the latch cleared whenever it comes, so no timing of it against B changes what is stored. signoff's liberty check still asks for fall_constraint in both groups, and signoff's arcs check finds no input sequence to simulate them. We write them as zero, the narrowest window that STA can be given, with a comment in the Liberty. A sweep of A's fall from 60 ps before to 60 ps after B's rise on the schematic, at typ and slow with both slews 18.6 ps and with either at 640.8 ps, ended with Q low and QB high every time.
+
+Each table's trials and their verdicts are logged in build/char/osm_arb_2/KIND.CORNER.log, and its decks stay beside it. The waveform of a trial is deleted once it is judged. The extracted cell gives, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table
+     - A 18.6 ps
+     - A 174 ps
+     - A 640.8 ps
+   * - typ
+     - setup, B 18.6 / 174 / 640.8 ps
+     - 0.5 / -30.5 / -47.5
+     - 31.0 / 0.5 / -13.0
+     - 48.0 / 13.5 / 0.0
+   * - typ
+     - hold, B 18.6 / 174 / 640.8 ps
+     - 0.5 / 31.0 / 48.0
+     - -30.5 / 0.5 / 13.5
+     - -47.5 / -13.0 / 0.5
+   * - slow
+     - setup, B 18.6 / 174 / 640.8 ps
+     - 0.5 / -46.0 / -90.5
+     - 46.5 / 0.5 / -45.5
+     - 91.0 / 46.0 / 0.5
+   * - slow
+     - hold, B 18.6 / 174 / 640.8 ps
+     - 0.5 / 46.5 / 91.0
+     - -46.0 / 0.5 / 46.0
+     - -90.5 / -45.5 / 0.5
+
+With equal slews, setup and hold are within 0.5 ps of zero, the bisection's resolution, so the offset of the drawn cell is under 0.5 ps. With unequal slews the input with the faster edge wins a race that is even at the 50% points, and setup and hold move by up to 48 ps at typ and 91 ps at slow. Setup at one pair of slews equals hold at the swapped pair, as the mirrored halves require.
+
+Netlist option
+--------------
+
+``--netlist FILE`` characterises the .subckt of the cell in FILE in place of the extraction, for studies and for work on a cell whose layout is not drawn yet. Devices must be X instances, because the kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits, and the command refuses M lines. The schematic of osm_arb_2 was written so::
+
+    .venv/bin/python -c "import re; from osmira.circuits.arb import osm_arb_2; \
+        print(re.sub('^M', 'X', osm_arb_2().spice('osmira.circuits.arb'), flags=re.M))" > build/arb.spice
+    .venv/bin/python -m osmira.char osm_arb_2 --netlist build/arb.spice --lib build/study
+
+The fragment's comment names the netlist. Such a run refuses to write into lib/, because signoff's arcs check simulates the extraction and the committed Liberty must come from it. Without a committed LEF, the area is read from build/lef.
 
 Energy against signoff
 ----------------------
@@ -85,9 +253,29 @@ The design review asked for one pin's energy from osmira.char beside signoff's f
 
 The ratioed rail gave -44.49 against -44.87 fJ at typ, at 100 fF, where the held current of the rising edge's end state was taken out over the whole window. The static rail holds only leakage, and the figure is positive at every point.
 
-C's own energy does not agree as well. With A and B low, our table gives 0.75 fJ (typ) and 0.63 fJ (slow) for a rise plus fall at 18.6 ps, and signoff's ngspice gives 1.81 and 1.48 fJ. The item passes only because signoff allows an input pin 0.25 of a 2 fF load's CV2 of slack. The energy charges the inner nodes of the tree and the pull-up, whose voltage depends on the inputs before the change, so the two runs may start from different charges. We have not found which.
+For osm_arb_2 it took Q's rise plus fall energy from A at the same point (items ``osm_arb_2/typ/energy/Q`` and ``osm_arb_2/slow/energy/Q``). The fall is the mean of A falling with B low and A falling after it won, where Q's half of the edge is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - osmira.char (fJ)
+     - signoff's ngspice (fJ)
+     - difference
+   * - typ
+     - 23.37
+     - 22.96
+     - 1.8%
+   * - slow
+     - 18.88
+     - 18.64
+     - 1.3%
+
+C's own energy does not agree as well. With A and B low, our table gives 0.75 fJ (typ) and 0.63 fJ (slow) for a rise plus fall at 18.6 ps, and signoff's ngspice gives 1.81 and 1.48 fJ. The item passes only because signoff allows an input pin 0.25 of a 2 fF load's CV2 of slack. The energy charges the inner nodes of the tree and the pull-up, whose voltage depends on the inputs before the change, so the two runs may start from different charges. We have not found which. A's own energy in osm_arb_2, with B high after B won, is smaller still: 0.0074 fJ (typ) and 0.018 fJ (slow) against signoff's 0.041 and 0.055 fJ, within the same slack.
 
 Time
 ----
 
 The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 24 decks in 58.3 s on 8 workers for the static rail (51 s for the ratioed one in the ``char`` step of ``bash .ci/run``), and the ratioed rail's in 169.1 s with ``--jobs 2``, as a 2-core CI machine would run it. Measuring the 550 waveforms takes about 5 s of that. The Liberty written with 2 workers was identical to the committed one.
+
+``python -m osmira.char osm_arb_2 --corner typ,slow --jobs 2`` ran its 14 decks and 4 constraint tables in 339.3 s on the extracted cell. The searches took 388 trials, 91 for each typical table and 103 for each slow one, at 0.5 to 1.5 s a trial, and they take most of the time because each trial is a run of its own that waits for the one before. A run of osm_pufsw_2 with ``--jobs 2`` on the same machine, which other work shared, took 251.2 s, and its tables were identical to the committed ones.

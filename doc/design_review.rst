@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Only osm_pufsw_2 exists today, and ``signoff run signoff/osmira.toml`` passes its DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow, and the demo block routes it with kit flops and passes DRC and LVS. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
+The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Two cells exist today, osm_pufsw_2 and osm_arb_2, and ``signoff run signoff/osmira.toml`` passes their DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow. The demo block routes osm_pufsw_2 with kit flops and passes DRC and LVS. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
 
 First review
 ------------
@@ -31,7 +31,7 @@ Severity is as the first review rated it.
      - Offsets as large as the random signal. 1 ps a stage and 1 ps at the arbiter give 9 ps against about 4.4 ps of mismatch sigma over eight stages, so most chips answer alike. arb_race at 5 ps skew tested outside the band of most real races.
      - high
      - pufsw_balance at most 0.1 ps, puf_chain 0.5 ps, arb_offset within 0.3 ps, arb_race at 0.5 ps skew, stretch row puf_chain_spread of at least 3 ps over 30 mismatch samples.
-     - Spec row pufsw_balance in ``signoff run``: 0.0114 ps, the worst of typ and slow, on the static cell (0.0013 and 0.0004 ps on the ratioed one; benches/pufsw_balance.sp, tests/test_pufsw_balance.py). Pending: ``osmira:spec:puf_chain``, ``osmira:spec:arb_offset``, ``osmira:spec:arb_race``, ``osmira:spec:arb_race_count``, ``todo:bench:puf_chain_spread``.
+     - Spec row pufsw_balance in ``signoff run``: 0.0114 ps, the worst of typ and slow, on the static cell (0.0013 and 0.0004 ps on the ratioed one; benches/pufsw_balance.sp, tests/test_pufsw_balance.py). For the arbiter, spec rows arb_offset (benches/arb_offset.sp: 0.0156 ps at typ and at slow, the middle of the last 0.031 ps bracket) and arb_race with arb_race_count (benches/arb_race.sp: 4 decisions, 0 wrong, at typ and at slow) on the extracted osm_arb_2, driven through an extracted osm_pufsw_2. The fault arb_skewed (A_PI1 widened from 0.50 to 0.70 um in schematic and layout) is caught by arb_offset in ``signoff run``: 1.08 ps at typ and 1.64 ps at slow on its extraction. tests/test_arb_resolution.py runs both decks on behavioural cells (offsets of 0.52 and 12.9 ps found within 0.05 ps, a stuck and an undecided arbiter counted wrong). Pending: ``osmira:spec:puf_chain``, ``todo:bench:puf_chain_spread``.
    * - 4
      - xor3_keeper_cut could not fail xor3_hold. In idle both keepers are off with or without the cut, a held wave glitched Y_T by at most 121 mV, and a floating cut gate stops ngspice, which is no catch.
      - high
@@ -101,7 +101,7 @@ The second review's cases were found by reading the architecture, and none is ra
      - Six halvings to 0.5 ps span only 32 ps around the neighbour's result. If setup jumps from 40 ps to 120 ps between slew points, every trial fails and the search returns 56 ps, 64 ps optimistic, as if it had converged.
      - not rated
      - Held. Both ends of each window simulated first, the window widened until one end passes and the other fails, then bisected to 0.5 ps. The run fails if no window is found.
-     - Waits for the first cell with a constraint (osm_arb_2). Pending: ``todo:char:constraint_window``.
+     - ``osmira.char.constraints.search``, used for the setup and hold tables of osm_arb_2. tests/test_char_constraint.py runs it on a fake pass and fail: windows outside the first guess on the low and on the high side, no window at all (fails), a window reversed (fails), a final width of at most 0.5 ps, and the passing end returned. signoff's arcs check simulates osm_arb_2 at each table's setup and hold and 30% short of it at typ and slow.
    * - 6
      - The sensor rows read one alarm. A dead return-to-zero flag passes all three, because the set flag fires at 0.99 V, neither fires at 1.01 V, and the set lead is the one measured. A dip during the reset wave then goes unreported.
      - not rated
@@ -141,7 +141,7 @@ The architecture asks for the two racing halves to be mirror images about the VD
      - osm_arb_2 drawn as a mirror takes A and B at one x, while the last stage's outputs are reached at two offsets, so the last wires differ.
      - medium
      - The arbiter's inputs must sit at the data strap offsets of its own halves.
-     - Rule written into pending row ``todo:cell:osm_arb_2``.
+     - Fixed. osm_arb_2's upper half is its lower half turned about x = 2.16 um, the switch stage's centre, so A's strap lies at 1.23 um and B's at 3.09 um, each over the switch stage's span (note Layout, osm_arb_2). tests/test_arb_layout.py checks the offsets, the spans and the turn, layer by layer.
    * - 5
      - The LEF listed no cut shapes, so a router could not keep its vias clear of the cell's Via1 and Via2. The cell also takes Metal2 across its width and some Metal3 over the VDD rail.
      - low

@@ -131,3 +131,50 @@ diffusions, and pSD.c keeps each end contact 0.26 um from the cell side, which
 makes 4.03 um. With plain 0.18 um stacks the row would fit in eight sites, but
 then no challenge pad keeps both Gat.b to the data poly and M1.b to the node
 line.
+
+osm_arb_2
+---------
+
+The arbiter stands on ``osm_dh`` and is eight sites wide, 3.84 by 7.56 um
+(29.03 um2, against 30.84 um2 for ``sg13g2_dlhq_1``). Side A, which holds A's
+NAND and the filter of QB, is drawn in the lower row. Side B is the same
+drawing turned 180 degrees about x = 2.16 um, the centre of an osm_pufsw_2, not
+about the centre of this cell. A's strap then lies at x = 1.23 um and B's at
+3.09 um, the offsets of the switch stage's data straps, so the slice's last
+stage-to-stage wires run one cell width like the others (layout review, case
+4). Both straps span the switch stage's own height, 1.455 to 6.105 um, through
+both halves. A half lies between x = 0.48 and 3.84 um, and the strip left of it
+holds only the rails, wells and outline.
+
+Each row has five gate columns on one diffusion: the filter, A, N_B, N_B, A.
+
+* NMOS: QB, filter, VSS, A, stack node, N_B, N_A, N_B, stack node, A, VSS.
+* PMOS: QB, filter, N_A, A, VDD, N_B, N_A, N_B, VDD, A, N_A.
+
+The NAND has two fingers, so A sees 1.8 um of NMOS and 1.0 um of PMOS gate,
+the data load of a switch stage. The PMOS row needs a contact in every gap,
+so each diffusion between gates is 0.38 um long, and the active ends at
+3.44 um. An end dummy would need 0.40 um where 0.29 um is left, so the rows
+have none. A's left gate meets the strap through a Via1 at y = 1.60 um, and its
+right gate, which lies under B's strap, joins it on a Metal2 bridge at
+y = 1.00 um below the strap ends. The three N_B gates are joined on Metal1 at
+y = 2.10 um with a poly jumper between the two cross gates. N_A's contacts are
+joined on Metal1 at y = 2.73 um.
+
+N_A climbs to the VDD rail on Metal2 at x = 2.62 um and N_B comes down at
+1.70 um. The two lines are images of each other, so each node carries the
+same wire. ``signoff extract signoff/osmira.toml osm_arb_2`` gives each node
+3.060 fF of wiring: 0.307 fF to its own input, 0.909 fF to the other input,
+0.614 fF between the nodes and 1.057 fF to the rails. Moving the crossings to
+1.905 and 2.415 um also passes DRC and LVS and takes the coupling to the other
+input down to 0.675 fF, but the coupling between the nodes rises to 0.850 fF,
+so the first placement is kept.
+
+A and B each carry 2.12 fF of wiring against 1.77 fF on a switch stage's
+inputs, most of it the Metal2 bridge. The gate load is the same, so the last
+stage of a chain sees about 0.35 fF more than the others, the same on both
+rails.
+
+The supply pins sit on the turn's centre line, x = 2.16 um, so the pin layer
+is point-symmetric like the rest. ``tests/test_arb_layout.py`` compares the two
+halves layer by layer under the turn, and checks the strap offsets and spans.

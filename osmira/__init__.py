@@ -4,4 +4,4 @@ from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parent
 ROOT = PACKAGE.parent
-CELLS = ["osm_pufsw_2"]
+CELLS = ["osm_pufsw_2", "osm_arb_2"]

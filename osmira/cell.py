@@ -1,8 +1,11 @@
 import argparse
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from . import ROOT, lef, libread, pcells, verilog
+from .circuits import arb as arb_circuit
 from .circuits import pufsw as pufsw_circuit
 
 # specify delays come from the committed typical Liberty
@@ -26,20 +29,63 @@ def specify_delays(name, liberty=TIMING_LIBERTY):
 
 USAGE = "python -m osmira.cell NAME [--param value ...] --out DIR"
 
+# the site LEF is the same whichever cell wrote it
+SITES_COMMAND = "python -m osmira.cell"
 
-def views(name, values, command):
-    """Build every view in memory; nothing is written here."""
-    layout, top, values = pcells.instantiate(name, values)
+
+@dataclass(frozen=True)
+class Cell:
+    pcell: type                    # KLayout PCell declaration
+    circuit: Callable              # parameter values -> Circuit
+    model: Callable                # (name, values, command, specify delays) -> Verilog
+    directions: Callable           # parameter values -> {pin: LEF direction}
+    checks: dict = field(default_factory=dict)     # parameter: check of its string value
+    site: str = "osm_dh"
+
+
+# CELLS
+def pufsw_directions(values):
     challenge = values["challenge_pin"]
-    circuit = pufsw_circuit.osm_pufsw_2(challenge=challenge)
-    directions = {pin: "INPUT" for pin in pufsw_circuit.ports(challenge) if pin in
-                  ("A", "B", challenge, challenge + "_N")}
-    directions.update({pin: "OUTPUT" for pin in pufsw_circuit.OUTPUTS})
+    directions = {pin: "INPUT" for pin in ("A", "B", challenge, challenge + "_N")}
+    return directions | {pin: "OUTPUT" for pin in pufsw_circuit.OUTPUTS}
+
+
+def arb_directions(values):
+    return {pin: "INPUT" for pin in arb_circuit.INPUTS} | {pin: "OUTPUT" for pin in arb_circuit.OUTPUTS}
+
+
+CELLS = {
+    "osm_pufsw_2": Cell(
+        pcells.PufSwitch2,
+        lambda values: pufsw_circuit.osm_pufsw_2(challenge=values["challenge_pin"]),
+        lambda name, values, command, delays: verilog.pufsw_model(name, values["challenge_pin"], command, delays),
+        pufsw_directions,
+        {"challenge_pin": pcells.challenge_pin}),
+    "osm_arb_2": Cell(
+        pcells.Arbiter2,
+        lambda values: arb_circuit.osm_arb_2(),
+        lambda name, values, command, delays: verilog.arbiter_model(name, command, delays),
+        arb_directions),
+}
+
+
+def draw(name, parameters=None):
+    """(layout, top cell, parameter values) of one cell of the table, drawn by its PCell."""
+    if name not in CELLS:
+        raise pcells.ParameterError(f"unknown cell {name!r}; cells: {', '.join(CELLS)}")
+    declarations = {key: entry.pcell for key, entry in CELLS.items()}
+    return pcells.instantiate(name, declarations, CELLS[name].checks, parameters or {})
+
+
+def views(name, parameters, command):
+    """Build every view in memory; nothing is written here."""
+    layout, top, values = draw(name, parameters)
+    cell = CELLS[name]
     return layout, {
-        f"lef/{name}.lef": lef.cell_lef(layout, top, "osm_dh", directions, command),
-        "lef/osmira_sites.lef": lef.sites(command),
-        f"cells/{name}.spice": circuit.spice(command),
-        f"verilog/{name}.v": verilog.pufsw_model(name, challenge, command, specify_delays(name)),
+        f"lef/{name}.lef": lef.cell_lef(layout, top, cell.site, cell.directions(values), command),
+        "lef/osmira_sites.lef": lef.sites(SITES_COMMAND),
+        f"cells/{name}.spice": cell.circuit(values).spice(command),
+        f"verilog/{name}.v": cell.model(name, values, command, specify_delays(name)),
     }
 
 
@@ -75,12 +121,18 @@ def main(argv=None):
 
     out = Path(args.out)
     gds = out / "gds" / f"{args.name}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    for path, text in texts.items():
-        target = out / path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
+    try:
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(gds))
+        for path, text in texts.items():
+            target = out / path
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(text)
+    except (OSError, RuntimeError) as err:
+        # KLayout reports a GDS it can't write as a RuntimeError
+        print(f"osmira.cell: can't write the views under {out}: {getattr(err, 'strerror', None) or err}",
+              file=sys.stderr)
+        return 2
     print(f"{args.name}: {gds} and {len(texts)} views in {out}")
     return 0
 

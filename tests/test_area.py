@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from osmira import area, pcells
+from osmira import area, cell
 
 LEF = """MACRO osm_pufsw_2
   CLASS CORE ;
@@ -28,10 +28,18 @@ def test_budget_edge(tmp_path):
     assert misses and "OVER" in lines[0]
 
 
-def test_committed_lef_is_the_drawn_outline():
-    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+@pytest.mark.parametrize("name", ["osm_pufsw_2", "osm_arb_2"])
+def test_committed_lef_is_the_drawn_outline(name):
+    layout, top, _ = cell.draw(name)
     outline = top.bbox_per_layer(layout.layer(189, 4))
-    assert area.cell_area("osm_pufsw_2", area.ROOT / "lef") == pytest.approx(outline.width() * outline.height() / 1e6)
+    assert area.cell_area(name, area.ROOT / "lef") == pytest.approx(outline.width() * outline.height() / 1e6)
+
+
+def test_arbiter_within_its_budget():
+    # eight sites of 0.48 by 7.56 um against sg13g2_dlhq_1's 8.16 by 3.78 um
+    assert area.kit_area("osm_arb_2") == pytest.approx(8.16 * 3.78)
+    lines, misses = area.table(["osm_arb_2"], area.ROOT / "lef", report="/nonexistent/report.json")
+    assert not misses and f"{8 * 0.48 * 7.56:.2f}" in lines[0] and "within" in lines[0]
 
 
 @pytest.mark.parametrize("text", [

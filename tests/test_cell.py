@@ -69,7 +69,7 @@ def test_every_view_written(plain):
     assert files(plain) == sorted([GDS, *VIEWS])
 
 
-@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("view", [view for view in VIEWS if view != "lef/osmira_sites.lef"])
 def test_views_match_committed(plain, view):
     built = (plain / view).read_text()
     assert f"osmira.cell {CELL} --challenge-pin C" in built.partition("\n")[0]
@@ -141,11 +141,49 @@ def test_parameter_before_name_refused(tmp_path):
 
 
 def test_failing_pcell_is_reported(monkeypatch):
-    from osmira import pcells
+    from osmira import cell, pcells
 
     def broken(*args, **kwargs):
         raise RuntimeError("drawing failed")
 
     monkeypatch.setattr(pcells.pufsw, "draw", broken)
     with pytest.raises(pcells.ParameterError, match="drew no outline"):
-        pcells.instantiate(CELL, {"challenge_pin": "BROKEN"})
+        cell.draw(CELL, {"challenge_pin": "BROKEN"})
+
+
+# EVERY CELL OF THE TABLE
+def test_table_names_every_cell():
+    from osmira import CELLS, cell
+    assert list(cell.CELLS) == CELLS
+
+
+@pytest.fixture(scope="module")
+def arbiter(tmp_path_factory):
+    out = tmp_path_factory.mktemp("arbiter")
+    result = run("osm_arb_2", out=out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_arbiter_views(arbiter):
+    expected = ["gds/osm_arb_2.gds", "lef/osm_arb_2.lef", "lef/osmira_sites.lef",
+                "cells/osm_arb_2.spice", "verilog/osm_arb_2.v"]
+    assert files(arbiter) == sorted(expected)
+    lef = (arbiter / "lef/osm_arb_2.lef").read_text()
+    for pin, direction in (("A", "INPUT"), ("B", "INPUT"), ("Q", "OUTPUT"), ("QB", "OUTPUT")):
+        assert re.search(rf"PIN {pin}\n\s+DIRECTION {direction} ;", lef), pin
+    assert "SITE osm_dh ;" in lef
+
+
+def test_site_lef_is_the_same_from_every_cell(plain, arbiter):
+    assert (plain / "lef/osmira_sites.lef").read_text() == (arbiter / "lef/osmira_sites.lef").read_text()
+    assert (arbiter / "lef/osmira_sites.lef").read_text() == (ROOT / "lef/osmira_sites.lef").read_text()
+
+
+def test_unwritable_output_is_an_error(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder")
+    result = run("osm_arb_2", out=blocker)
+    assert result.returncode == 2
+    assert "can't write the views" in result.stderr
+    assert "Traceback" not in result.stderr

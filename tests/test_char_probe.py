@@ -193,8 +193,10 @@ def test_leakage_deck_ties_what_the_when_says():
     for k in range(len(spec.states)):
         nets = next(line for line in deck.splitlines() if line.startswith(f"x{k} ")).split()[1:-1]
         tied = {port: net for port, net in zip(ports, nets)}
-        expected = "&".join(("" if tied[pin] == "vdd" else "!") + pin for pin in ("A", "B", "C"))
-        assert tied["C_N"] == ("0" if tied["C"] == "vdd" else "vdd")
+        high = f"vdd{k}"
+        assert tied["VDD"] == high
+        expected = "&".join(("" if tied[pin] == high else "!") + pin for pin in ("A", "B", "C"))
+        assert tied["C_N"] == ("0" if tied["C"] == high else high)
         assert whens[1000 * (k + 1)] == expected
 
 

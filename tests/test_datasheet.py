@@ -82,3 +82,71 @@ def test_specify_of_the_committed_model():
     rise, fall, _, _ = datasheet.arc_figures(cell, "Y_A", "A")
     model = (ROOT / "verilog" / "osm_pufsw_2.v").read_text()
     assert f"(A => Y_A) = ({rise / 1e3:.4f}, {fall / 1e3:.4f});" in model
+
+
+LATCH = """library (t) {
+  cell (l) {
+    pin (Q) {
+      timing () {
+        related_pin : "B";
+        timing_type : falling_edge;
+        cell_rise (t) { index_1 ("0.0966, 1"); index_2 ("0.006, 1"); values ("0.050, 0", "0, 0"); }
+      }
+    }
+    pin (A) {
+      timing () {
+        related_pin : "B";
+        timing_type : setup_rising;
+        rise_constraint (t) { index_1 ("0.0966, 1"); index_2 ("0.0966, 1"); values ("0.0002, 0", "0, 0"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_specify_skips_constraints_and_spreads_a_lone_edge():
+    # the setup group has no delay, and B to Q rises only, so that edge serves both
+    assert verilog.path_delays(LATCH, "l") == {("B", "Q"): (pytest.approx(0.050), pytest.approx(0.050))}
+
+
+def test_specify_of_a_delay_arc_without_tables_fails():
+    text = LATCH.replace("cell_rise", "rise_transition")
+    with pytest.raises(libread.LibertyError, match="no cell_rise or cell_fall"):
+        verilog.path_delays(text, "l")
+
+
+# ARBITER
+REPORT = datasheet.RESOLUTION_REPORT
+
+
+def test_arbiter_area_ratio_by_hand():
+    # eight sites of 0.48 x 7.56 um against sg13g2_dlhq_1's 8.16 x 3.78 um
+    text = datasheet.arb_2()
+    assert f"The ratio is {3.84 * 7.56 / (8.16 * 3.78):.3f}." in text
+
+
+def test_arbiter_sheet_reads_the_committed_report():
+    resolution, offsets, _ = datasheet.resolution_report()
+    text = datasheet.arb_2()
+    assert f"{resolution['typ', 0.5, 'A']:.1f}" in text and f"{offsets['slow']:+.3f}" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("typ          10      A", "typ          10      A  extra"), "cannot read"),
+    (lambda text: text.replace("0.1      A       0.0896       Q", "0.1      A       0.0896    none"), "undecided"),
+    (lambda text: text.replace("typ         0.1      B", "typ         0.7      B"), "lacks skews"),
+    (lambda text: text[:text.index("# offset")], "lacks an offset"),
+    (lambda text: text.replace("slow       0.0156", "slow       x"), "cannot read"),
+    (lambda text: text.split("\n", 1)[1], "does not say what generated it"),
+])
+def test_bad_resolution_report_fails(tmp_path, change, message):
+    path = tmp_path / "report.txt"
+    path.write_text(change(REPORT.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.resolution_report(path)
+
+
+def test_missing_resolution_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.arb_2(report=tmp_path / "none.txt")

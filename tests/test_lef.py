@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from osmira import pcells
+from osmira import cell
 from osmira.lef import LefError, cell_lef, macro
 from osmira.rules import load
 
@@ -105,7 +105,7 @@ def test_size_is_outline(width, height, size):
 # REAL CELL
 @pytest.fixture(scope="module")
 def pufsw():
-    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+    layout, top, _ = cell.draw("osm_pufsw_2")
     directions = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "C_N": "INPUT", "Y_A": "OUTPUT", "Y_B": "OUTPUT"}
     return cell_lef(layout, top, "osm_dh", directions, "test")
 

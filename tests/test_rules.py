@@ -109,16 +109,16 @@ def test_bad_layout(rows, change, words):
 
 
 def test_drawn_cell_keeps_the_table():
-    from osmira import pcells
+    from osmira import cell
 
-    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+    layout, top, _ = cell.draw("osm_pufsw_2")
     assert layout_check(layout, top, load(), 2) == []
 
 
 def test_drawn_cell_with_a_narrow_rail(tmp_path):
-    from osmira import pcells
+    from osmira import cell
 
-    layout, top, _ = pcells.instantiate("osm_pufsw_2", {})
+    layout, top, _ = cell.draw("osm_pufsw_2")
     metal1 = layout.layer(8, 0)
     shapes = top.shapes(metal1)
     narrowed = db.Region(shapes) - db.Region(db.Box(0, 210, 4800, 230))

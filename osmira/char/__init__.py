@@ -20,6 +20,12 @@ SETTLED = 0.02
 # an output that should stand may move by less than this share of the supply
 DIP = 0.5
 
+# CONSTRAINT GRID
+# 3 by 3 (architecture review, finding 9): the ends and the middle of the
+# slew grid, at the lightest load
+CONSTRAINT_SLEWS_NS = (SLEWS_NS[0], SLEWS_NS[2], SLEWS_NS[4])
+CONSTRAINT_LOAD_PF = LOADS_PF[0]
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -42,6 +48,19 @@ class Arc:
     related: str
     sense: str                 # positive_unate or negative_unate
     when: str = ""
+    kind: str = "combinational"   # Liberty timing_type
+
+    @property
+    def edges(self):
+        """Output edges the arc has, 1 rising and 0 falling."""
+        if self.kind == "clear":
+            return (0,)
+        if self.kind == "preset":
+            return (1,)
+        if self.kind in ("rising_edge", "falling_edge"):
+            related_rises = self.kind == "rising_edge"
+            return (int(related_rises == (self.sense == "positive_unate")),)
+        return (1, 0)
 
 
 @dataclass(frozen=True)
@@ -55,10 +74,28 @@ class Case:
     arcs: tuple = ()
     energy: tuple = ()         # (output, related) pairs that carry the edge's energy
     quiet: str = ""            # when no output switches: the when of the toggled pin's own power
+    start: tuple = ()          # (inner node, level) pairs that set a stored state before the first edge
+    measured: tuple = (0, 1)   # windows whose edges give the arcs; every output stands in the others
 
     @property
     def switching(self):
         return sorted({arc.output for arc in self.arcs})
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """Least time by which pin must rise before (setup) or after (hold) related rises."""
+
+    pin: str
+    related: str
+    kind: str                  # setup_rising or hold_rising
+    wins: str                  # output that ends high when the constraint is met
+    stands: str                # output that stays low meanwhile
+
+    @property
+    def sign(self):
+        """Offset of pin's edge from related's for a constraint value of +1."""
+        return -1 if self.kind.startswith("setup") else 1
 
 
 @dataclass(frozen=True)
@@ -68,8 +105,13 @@ class CellSpec:
     outputs: tuple
     functions: dict
     cases: tuple
-    states: tuple              # legal input vectors, for leakage
+    states: tuple              # legal input vectors (with stored outputs in a latch), for leakage
     area: float = 0.0
+    latch: dict = field(default_factory=dict)        # Liberty latch group: enable, data_in, clear
+    clocks: tuple = ()         # pins Liberty marks as clock
+    constraints: tuple = ()
+    stored: dict = field(default_factory=dict)       # output: {inner node: level} that holds it high
+    complements: tuple = ()    # pins left out of when conditions, each the complement of another
 
 
 def _pufsw_cases():
@@ -109,9 +151,50 @@ def _pufsw_states():
     return tuple({"A": a, "B": b, "C": c, "C_N": 1 - c} for c in (0, 1) for b in (0, 1) for a in (0, 1))
 
 
+# inner nodes of osm_arb_2: N_A low means A won
+ARB_STORED = {"Q": {"N_A": 0, "N_B": 1}, "QB": {"N_A": 1, "N_B": 0}}
+
+
+def _arb_cases():
+    transparent = Arc("Q", "A", "positive_unate")
+    opened = Arc("Q", "B", "negative_unate", kind="falling_edge")
+    follows = Arc("QB", "B", "positive_unate")
+    cleared = Arc("QB", "A", "negative_unate", kind="preset")
+    return (
+        Case("A_b0", ("A",), (), {"B": 0}, (transparent,), (("Q", "A"),)),
+        Case("B_a0", ("B",), (), {"A": 0}, (follows,), (("QB", "B"),)),
+        # the other input won and holds, so nothing moves
+        Case("A_b1", ("A",), (), {"B": 1}, quiet="B&QB", measured=()),
+        Case("B_a1", ("B",), (), {"A": 1}, quiet="A&Q", measured=()),
+        # B falls after it won, so the latch opens to A, and rises again after A won
+        Case("B_a1_won", (), ("B",), {"A": 1}, (opened, follows), (("Q", "B"), ("QB", "B")),
+             start=tuple(ARB_STORED["QB"].items()), measured=(0,)),
+        # A falls after it won, which clears Q and hands QB to B, and rises again after B won
+        Case("A_b1_won", (), ("A",), {"B": 1}, (transparent, cleared), (("Q", "A"), ("QB", "A")),
+             start=tuple(ARB_STORED["Q"].items()), measured=(0,)),
+    )
+
+
+# both inputs high hold either winner
+ARB_STATES = (
+    {"A": 0, "B": 0, "Q": 0, "QB": 0},
+    {"A": 1, "B": 0, "Q": 1, "QB": 0},
+    {"A": 0, "B": 1, "Q": 0, "QB": 1},
+    {"A": 1, "B": 1, "Q": 1, "QB": 0},
+    {"A": 1, "B": 1, "Q": 0, "QB": 1},
+)
+
+
 CELLS = {
     "osm_pufsw_2": CellSpec(
         "osm_pufsw_2", ("A", "B", "C", "C_N"), ("Y_A", "Y_B"),
         {"Y_A": "(A&C_N)|(B&C)", "Y_B": "(B&C_N)|(A&C)"},
-        _pufsw_cases(), _pufsw_states()),
+        _pufsw_cases(), _pufsw_states(), complements=("C_N",)),
+    "osm_arb_2": CellSpec(
+        "osm_arb_2", ("A", "B"), ("Q", "QB"),
+        {"Q": "IQ", "QB": "B & !IQ"},
+        _arb_cases(), ARB_STATES,
+        latch={"clear": "!A", "data_in": "A", "enable": "!B"}, clocks=("B",),
+        constraints=(Constraint("A", "B", "setup_rising", "Q", "QB"), Constraint("A", "B", "hold_rising", "QB", "Q")),
+        stored=ARB_STORED),
 }

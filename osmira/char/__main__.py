@@ -10,13 +10,15 @@ from pathlib import Path
 
 from .. import ROOT, spice
 from ..area import AreaError, cell_area
-from . import CELLS, CORNERS
+from . import CELLS, CORNERS, SETTLED
+from .constraints import SearchError, constraint_table
 from .decks import case_deck, leakage_deck, points
-from .liberty import library
+from .liberty import fragment, library
 from .measure import MeasureError
 from .tables import collect, measure_point
 
 CONFIG = "signoff/osmira.toml"
+COMMITTED_LIB = "lib"
 
 
 class CharError(Exception):
@@ -43,10 +45,38 @@ def ports(netlist, cell):
         raise CharError(f"{netlist}: {err}") from None
 
 
+def netlist_ports(netlist, cell):
+    """Port order of a netlist given in place of the extraction."""
+    try:
+        text = netlist.read_text()
+    except OSError as err:
+        raise CharError(f"cannot read {netlist}: {err}") from None
+    try:
+        ports, body = spice.subckt_body(text, cell)
+    except spice.SpiceError as err:
+        raise CharError(f"{netlist}: {err}") from None
+    # the kit's MOS models are subcircuits, which an M line cannot reach
+    devices = [words[0] for words in body if words[0][0] in "Mm"]
+    if devices:
+        raise CharError(f"{netlist}: {devices[0]} is an M device; write the transistors as X instances")
+    return ports
+
+
 def write_decks(spec, port_order, netlist, corners, folder):
-    """Write every deck and the manifest; return [(corner, case or None, deck path)]."""
+    """Write every deck and the manifest; return [(corner, case or None, deck path)].
+
+    Constraint searches write their decks as they go, so the manifest lists
+    only the grid and leakage decks. The cell's Liberty fragments stay until
+    a run that succeeds replaces them.
+    """
+    text = netlist.read_text()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(netlist, folder / netlist.name)
+    for path in folder.iterdir():
+        if path.is_dir():
+            shutil.rmtree(path)
+        elif path.suffix != ".lib":
+            path.unlink()
+    (folder / netlist.name).write_text(text)
     shutil.copy(spice.spiceinit(), folder / ".spiceinit")
     jobs = []
     for corner in corners:
@@ -69,26 +99,54 @@ def run_deck(path):
         raise CharError(f"{err}; see {path.with_suffix('.out')}") from None
 
 
-def characterise(spec, port_order, jobs, workers):
-    """{corner name: (tables, leakage)} after running every deck."""
+def leakage_figures(spec, corner, log, name):
+    """{state: watts} from a leakage run, each state's stored outputs held to their rails."""
+    names = [f"leak{k}" for k in range(len(spec.states))]
+    names += [f"{pin.lower()}{k}" for k, state in enumerate(spec.states) for pin in spec.outputs if pin in state]
+    try:
+        figures = spice.figures(log, names, name)
+    except spice.SpiceError as err:
+        raise CharError(str(err)) from None
+    leakage = {}
+    for k, state in enumerate(spec.states):
+        if figures[f"leak{k}"] <= 0:
+            raise CharError(f"{name}: leakage of state {k} is {figures[f'leak{k}']}")
+        for pin in spec.outputs:
+            if pin in state and abs(figures[f"{pin.lower()}{k}"] - state[pin] * corner.vdd) > SETTLED * corner.vdd:
+                raise CharError(f"{name}: state {k} should hold {pin} at {state[pin] * corner.vdd:g} V, "
+                                f"not {figures[f'{pin.lower()}{k}']:.4g} V")
+        leakage[tuple(state.items())] = figures[f"leak{k}"]
+    return leakage
+
+
+def search_table(spec, port_order, constraint, corner, netlist_name, folder):
+    values, log = constraint_table(spec, port_order, constraint, corner, netlist_name, folder, run_deck)
+    (folder / f"{constraint.kind}.{corner.name}.log").write_text("\n".join(log) + "\n")
+    return values
+
+
+def characterise(spec, port_order, jobs, workers, netlist_name):
+    """{corner name: (tables, leakage)} after running every deck and constraint search."""
+    corners = list({job[0].name: job[0] for job in jobs}.values())
+    folder = jobs[0][2].parent
     with ThreadPoolExecutor(workers) as pool:
-        logs = list(pool.map(lambda job: run_deck(job[2]), jobs))
+        searches = {(constraint, corner.name): pool.submit(search_table, spec, port_order, constraint, corner,
+                                                           netlist_name, folder)
+                    for corner in corners for constraint in spec.constraints}
+        try:
+            logs = list(pool.map(lambda job: run_deck(job[2]), jobs))
+            found = {key: future.result() for key, future in searches.items()}
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
     results = {}
-    for corner in {job[0].name: job[0] for job in jobs}.values():
+    for corner in corners:
         measured, leakage = {}, {}
         for (job_corner, case, path), log in zip(jobs, logs):
             if job_corner is not corner:
                 continue
             if case is None:
-                names = [f"leak{k}" for k in range(len(spec.states))]
-                try:
-                    figures = spice.figures(log, names, path.name)
-                except spice.SpiceError as err:
-                    raise CharError(str(err)) from None
-                for k, state in enumerate(spec.states):
-                    if figures[f"leak{k}"] <= 0:
-                        raise CharError(f"{path.name}: leakage of state {k} is {figures[f'leak{k}']}")
-                    leakage[tuple(state.items())] = figures[f"leak{k}"]
+                leakage = leakage_figures(spec, corner, log, path.name)
                 continue
             rows = []
             for point in points(corner):
@@ -99,8 +157,20 @@ def characterise(spec, port_order, jobs, workers):
                     raise CharError(f"{path.name}: no waveform for point {point[0]}") from None
                 rows.append(measure_point(spec, case, corner, point, text))
             measured[case.name] = rows
-        results[corner.name] = (collect(spec, corner, measured), leakage)
+        tables = collect(spec, corner, measured)
+        tables["constraint"] = {constraint: found[constraint, corner.name] for constraint in spec.constraints}
+        results[corner.name] = (tables, leakage)
     return results
+
+
+def assemble(corner, out):
+    """A corner's library from the fragment of every cell of the table that has one, in the table's order."""
+    fragments = []
+    for name in CELLS:
+        path = out / name / f"{corner.name}.lib"
+        if path.is_file():
+            fragments.append(path.read_text())
+    return library(corner, fragments)
 
 
 def main(argv=None):
@@ -108,44 +178,60 @@ def main(argv=None):
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--corner", default="typ,slow", help="comma-separated, of " + ", ".join(CORNERS))
     parser.add_argument("--out", default="build/char")
-    parser.add_argument("--lib", default="lib", help="folder for the Liberty files")
+    parser.add_argument("--lib", default=COMMITTED_LIB, help="folder for the Liberty files")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--netlist", help="a .subckt of the cell to characterise in place of the extracted layout")
     args = parser.parse_args(argv)
     names = args.corner.split(",")
     unknown = [name for name in names if name not in CORNERS]
     if unknown or len(set(names)) != len(names):
         parser.error(f"--corner takes each of {', '.join(CORNERS)} once, not {args.corner}")
+    root = ROOT
+    out = root / args.lib
+    # the committed Liberty is signed off against the extraction, so a study's netlist stays out of it
+    if args.netlist and out.resolve() == (root / COMMITTED_LIB).resolve():
+        parser.error("--netlist writes no Liberty into lib/; give --lib another folder")
     command = f"python -m osmira.char {args.cell} --corner {args.corner}"
+    if args.netlist:
+        command += f" --netlist {args.netlist}"
     started = time.monotonic()
     try:
         spec = CELLS[args.cell]
-        root = ROOT
-        netlist, port_order = extract(args.cell, root)
+        if args.netlist:
+            netlist = Path(args.netlist)
+            port_order = netlist_ports(netlist, args.cell)
+        else:
+            netlist, port_order = extract(args.cell, root)
         missing = [pin for pin in (*spec.inputs, *spec.outputs, "VDD", "VSS") if pin not in port_order]
         if missing:
             raise CharError(f"{netlist} lacks ports {', '.join(missing)}")
-        area = cell_area(args.cell, root / "lef")
+        try:
+            area = cell_area(args.cell, root / "lef")
+        except AreaError:
+            # a study may run before the LEF is committed, and takes the one just built
+            if not args.netlist:
+                raise
+            area = cell_area(args.cell, root / "build" / "lef")
         spec = dataclasses.replace(spec, area=area)
         corners = [CORNERS[name] for name in names]
         folder = root / args.out / args.cell
-        if folder.exists():
-            shutil.rmtree(folder)
         jobs = write_decks(spec, port_order, netlist, corners, folder)
-        results = characterise(spec, port_order, jobs, args.jobs)
-    except (CharError, MeasureError, AreaError, spice.SpiceError) as err:
+        results = characterise(spec, port_order, jobs, args.jobs, netlist.name)
+    except (CharError, MeasureError, SearchError, AreaError, spice.SpiceError) as err:
         print(f"osmira.char: {err}", file=sys.stderr)
         print("osmira.char: no Liberty written", file=sys.stderr)
         return 1
-    out = root / args.lib
     out.mkdir(parents=True, exist_ok=True)
     for name in names:
         corner = CORNERS[name]
         tables, leakage = results[name]
-        (out / f"{corner.library}.lib").write_text(library(corner, [(spec, tables, leakage)], command))
+        (folder / f"{name}.lib").write_text(fragment(spec, tables, leakage, command))
+        (out / f"{corner.library}.lib").write_text(assemble(corner, root / args.out))
         print(f"wrote {out / (corner.library + '.lib')}")
         for pin, (share, where) in sorted(tables["dip"].items()):
             print(f"{name}: {pin} moves by at most {share:.1%} of the supply while it should stand ({where})")
-    print(f"{args.cell}: {len(jobs)} decks, {time.monotonic() - started:.1f} s on {args.jobs} workers")
+    print(f"{args.cell}: {len(jobs)} decks and {len(spec.constraints) * len(names)} constraint tables, "
+          f"{time.monotonic() - started:.1f} s on {args.jobs} workers")
     return 0
 
 

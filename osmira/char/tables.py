@@ -19,10 +19,11 @@ def measure_point(cell, case, corner, point, text):
     vdd = corner.vdd
     start, window, load = start * 1e-9, window * 1e-9, load * 1e-12
     found = {"timing": {}, "energy": {}, "charge": {}, "dip": {}}
-    windows = ((1, start, start + window), (0, start + window, start + 2 * window))
-    for toggled_rises, low, high in windows:
+    windows = ((0, start, start + window), (1, start + window, start + 2 * window))
+    for number, low, high in windows:
+        toggled_rises = number == 0
         outputs = {}
-        for arc in case.arcs:
+        for arc in case.arcs if number in case.measured else ():
             related_rises = toggled_rises if arc.related in case.toggled else not toggled_rises
             rising = related_rises == (arc.sense == "positive_unate")
             # delay from the input as recorded, not as the deck meant to drive it
@@ -33,12 +34,13 @@ def measure_point(cell, case, corner, point, text):
             found["timing"][arc, int(rising)] = edge(
                 waves, f"v({arc.output.lower()})", vdd, rising, low, high, reference, label)
         drawn = energy(waves, "i(vvdd)", vdd, low, high) - len(outputs) * load * vdd * vdd / 2
-        for output, related in case.energy:
-            found["energy"][output, related, "", int(outputs[output])] = drawn / len(case.energy)
+        sharing = [(output, related) for output, related in case.energy if output in outputs]
+        for output, related in sharing:
+            found["energy"][output, related, "", int(outputs[output])] = drawn / len(sharing)
         for pin in cell.outputs:
             if pin not in outputs:
                 found["dip"][pin, int(toggled_rises)] = dip(waves, f"v({pin.lower()})", vdd, low, high, label)
-        if case.quiet:
+        if case.quiet and not outputs:
             for pin in case.toggled:
                 found["energy"][pin, None, case.quiet, int(toggled_rises)] = drawn
         for pin in (*case.toggled, *case.inverse):
@@ -88,7 +90,7 @@ def collect(cell, corner, measured):
             raise MeasureError(f"{corner.name}: no charge measured on {pin}")
         tables["capacitance"][pin] = (sum(rise) / len(rise), sum(fall) / len(fall))
     for arc in {arc for case in cell.cases for arc in case.arcs}:
-        for rising in (0, 1):
+        for rising in arc.edges:
             if (arc, rising) not in tables["timing"]:
                 raise MeasureError(f"{corner.name}: {arc.related} to {arc.output} has no {'rise' if rising else 'fall'}")
     return tables

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 
 from ..rules import load
-from . import pufsw
+from . import arb, pufsw
 
 PIN_NAME = re.compile(r"^[A-Z][A-Z0-9]*$")
 TAKEN = {"A", "B", "Y_A", "Y_B", "VDD", "VSS", "N_A", "N_B"}
@@ -33,17 +33,21 @@ class PufSwitch2(db.PCellDeclarationHelper):
         pufsw.draw(self.layout, self.cell, load(), challenge=challenge_pin(self.challenge_pin))
 
 
-# name: (PCell class, parameter checks)
-CELLS = {
-    "osm_pufsw_2": (PufSwitch2, {"challenge_pin": challenge_pin}),
-}
+class Arbiter2(db.PCellDeclarationHelper):
+    """Double-height arbiter: cross-coupled NAND latch with a symmetric output filter."""
+
+    def display_text_impl(self):
+        return "osm_arb_2"
+
+    def produce_impl(self):
+        arb.draw(self.layout, self.cell, load())
 
 
 class Library(db.Library):
-    def __init__(self):
+    def __init__(self, declarations):
         super().__init__()
         self.description = "osmira security cells for IHP SG13G2"
-        for name, (declaration, _) in CELLS.items():
+        for name, declaration in declarations.items():
             self.layout().register_pcell(name, declaration())
         self.register("osmira")
 
@@ -51,18 +55,16 @@ class Library(db.Library):
 _library = None
 
 
-def library():
+def library(declarations):
+    """The osmira KLayout library, registered once with every PCell of `declarations` {name: class}."""
     global _library
     if _library is None:
-        _library = Library()
+        _library = Library(declarations)
     return _library
 
 
-def check_parameters(name, parameters):
+def check_parameters(name, declaration, checks, parameters):
     """Validate string parameters of a cell; return them with defaults filled in."""
-    if name not in CELLS:
-        raise ParameterError(f"unknown cell {name!r}; cells: {', '.join(CELLS)}")
-    declaration, checks = CELLS[name]
     known = {p.name: p.default for p in declaration().get_parameters()}
     values = dict(known)
     for key, value in parameters.items():
@@ -72,10 +74,10 @@ def check_parameters(name, parameters):
     return values
 
 
-def instantiate(name, parameters):
-    """A flat layout holding one top cell `name` drawn by the PCell."""
-    values = check_parameters(name, parameters)
-    lib = library()
+def instantiate(name, declarations, checks, parameters):
+    """A flat layout holding one top cell `name` drawn by its PCell of `declarations`."""
+    values = check_parameters(name, declarations[name], checks, parameters)
+    lib = library(declarations)
     variant = lib.layout().create_cell(name, values)
     # KLayout prints a failing produce_impl and goes on, so look for the outline
     outline = lib.layout().find_layer(*load().layers["prBoundary"])
