@@ -268,7 +268,7 @@ def arb_2(name="osm_arb_2", lib_dir=None, kit=None, lef_dir=None, report=RESOLUT
     def table(header, rows):
         block = ["", ".. list-table::", "   :header-rows: 1", ""]
         for row in (header, *rows):
-            block += [f"   {'* -' if k == 0 else '  -'} {cell}" for k, cell in enumerate(row)]
+            block += [f"   {'* -' if k == 0 else '  -'} {cell}".rstrip() for k, cell in enumerate(row)]
         return block + [""]
 
     def ps(value):
@@ -344,9 +344,9 @@ def arb_2(name="osm_arb_2", lib_dir=None, kit=None, lef_dir=None, report=RESOLUT
         "Race",
         "----",
         "",
-        "The offset is the skew between the two launch edges at which Q and QB swap, with A and B each driven",
-        "through an extracted osm_pufsw_2 and one cell width of wire, as in the slice. It is positive when A must",
-        "lead. The resolution time runs from the later input's 50% crossing to the winner's 50% crossing, with each",
+        "The offset is the skew between the two launch edges at which Q and QB swap, with A and B driven by the",
+        "two rails of an extracted osm_pufsw_2 and one cell width of wire each, as in the slice. It is positive when",
+        "A must lead. The resolution time runs from the later input's 50% crossing to the winner's 50% crossing, with each",
         "output loaded by a kit flop's D pin. It grows by a fixed time for every decade that the skew shrinks, which",
         "is the latch's metastability.",
     ]
