@@ -1,5 +1,9 @@
 PYTHON ?= .venv/bin/python
-CELLS = osm_pufsw_2 osm_arb_2
+CELLS = osm_pufsw_2 osm_arb_2 osm_puf8
+# row cells, which have Liberty; the slice osm_puf8 is a block
+LIBERTY_CELLS = osm_pufsw_2 osm_arb_2
+# the slice's datasheet is not written yet (signoff/pending)
+DATASHEET_CELLS = $(LIBERTY_CELLS)
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:
@@ -56,10 +60,10 @@ energy: cells
 # Liberty goes to build/lib, and make views commits it; the Verilog specify
 # delays and the datasheets are read from the committed Liberty.
 char: cells
-	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.char $$cell --corner typ,slow --lib build/lib; done
+	set -e; for cell in $(LIBERTY_CELLS); do $(PYTHON) -m osmira.char $$cell --corner typ,slow --lib build/lib; done
 
 datasheets: install
-	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.datasheet $$cell --out build/datasheets; done
+	set -e; for cell in $(DATASHEET_CELLS); do $(PYTHON) -m osmira.datasheet $$cell --out build/datasheets; done
 
 # COMMITTED VIEWS
 views: install
@@ -70,8 +74,8 @@ views: install
 		cp build/lef/$$cell.lef lef/; \
 		cp build/cells/$$cell.spice cells/; \
 		cp build/verilog/$$cell.v verilog/; \
-		$(PYTHON) -m osmira.datasheet $$cell --out doc/datasheets; \
 	done
+	set -e; for cell in $(DATASHEET_CELLS); do $(PYTHON) -m osmira.datasheet $$cell --out doc/datasheets; done
 
 # DEMO BLOCK
 # ORFS places and routes blocks/demo from the committed LEF and Liberty and
@@ -100,7 +104,7 @@ DEMO_BENCH = build/demo_bench
 demo-bench:
 	mkdir -p $(DEMO_BENCH)
 	iverilog -g2012 -gspecify -s osm_demo_tb -o $(DEMO_BENCH)/osm_demo_tb.vvp \
-		blocks/demo/osm_demo_tb.v blocks/demo/osm_demo.v verilog/osm_pufsw_2.v \
+		blocks/demo/osm_demo_tb.v blocks/demo/osm_demo.v verilog/osm_pufsw_2.v verilog/osm_arb_2.v verilog/osm_puf8.v \
 		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v \
 		2> $(DEMO_BENCH)/iverilog.log || { cat $(DEMO_BENCH)/iverilog.log; exit 1; }
 	vvp -n $(DEMO_BENCH)/osm_demo_tb.vvp > $(DEMO_BENCH)/osm_demo_tb.out 2>&1; status=$$?; \

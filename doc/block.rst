@@ -2,10 +2,11 @@ Demo block
 ==========
 
 ``osm_demo`` is the block in which the library is placed and routed as a user
-would place it. Today it holds four routed osm_pufsw_2 stages between kit flops.
-Later the abutted PUF slice osm_puf8, the entropy source, the multiplier and
-the sensor join it, and the routed stages stay beside the slice so that routed
-and abutted stages can be compared.
+would place it. It holds the abutted PUF slice osm_puf8 as one fixed instance
+and, beside it, four routed osm_pufsw_2 stages, each race between its own kit
+scan, launch and capture flops. The routed stages stay so that routed and
+abutted stages can be compared. The entropy source, the multiplier and the
+sensor join the block later.
 
 Netlist
 -------
@@ -16,6 +17,12 @@ flops (``sg13g2_sdfrbp_1``) hold the challenge and drive each stage's C from Q
 and C_N from Q_N. The kit flop ``launch_ff`` drives ``race0`` into both A and B
 of stage0, and the kit flops ``cap_a`` and ``cap_b`` capture the two rails of
 stage3.
+
+The slice ``puf`` has a second scan chain of eight ``sg13g2_sdfrbp_1``
+(``puf_chal0`` to ``puf_chal7``, Q to Ck and Q_N to Ck_N), shifted by the same
+scan_en. ``puf_launch_ff`` drives ``race_puf`` into both A and B of the slice,
+and ``puf_cap_q`` and ``puf_cap_qb`` capture the arbiter's Q and QB. Each race
+has its own launch input, so either can be run while the other holds.
 
 .. list-table::
    :header-rows: 1
@@ -32,56 +39,141 @@ stage3.
      - asynchronous reset of every flop, low active
    * - scan_en
      - in
-     - high shifts the challenge, low holds it
+     - high shifts both challenge chains, low holds them
    * - scan_in
      - in
-     - challenge bit, chal3's bit first
+     - routed challenge bit, chal3's bit first
+   * - puf_scan_in
+     - in
+     - slice challenge bit, puf_chal7's bit first
    * - launch
      - in
-     - high for one clock launches the race
+     - high for one clock launches the routed race
+   * - puf_launch
+     - in
+     - high for one clock launches the slice's race
    * - scan_out
      - out
      - chal3's bit
+   * - puf_scan_out
+     - out
+     - puf_chal7's bit
    * - resp_a, resp_b
      - out
      - rail A and rail B of stage3, captured a clock after the launch
+   * - puf_q, puf_qb
+     - out
+     - the arbiter's Q (rail A won) and QB (rail B won), captured a clock after
+       the launch
 
 A race is run with return-to-zero steps. The challenge is shifted in with
 scan_en high and held with it low, launch is raised for one clock, and launch
 returns low before the challenge changes. C must not change while A and B are
 high (note Characterisation, challenge hazard).
 
-The block has no arbiter yet, so both capture flops read 1 after every launch.
-What the race does is measured on the parasitics instead (below).
+The capture flops sample at the clock edge after the launch, which is also the
+edge at which the launch flop's Q falls. The arbiter holds its decision while
+A and B are high, and the falling edge needs the launch flop's delay, eight
+stages and the arbiter's clear before Q or QB moves, so the capture flops hold.
+Eight stages take about 0.85 ns at typ and 1.23 ns at slow (0.107 and
+0.154 ns a stage in the Liberty at 0.1 ns slew and 6 fF), and the arbiter
+resolves 0.5 ps of skew in about 250 and 480 ps, which leaves most of the
+10 ns period.
+
+The routed chain has no arbiter, so both of its capture flops read 1 after
+every launch. What its race does is measured on the parasitics instead
+(below).
 
 Flow
 ----
 
 ``make block`` runs OpenROAD-flow-scripts for ihp-sg13g2 in build/block with
-``blocks/demo/config.mk``. It reads our LEF (cell and ``osmira_sites.lef``),
-the committed Liberty at typ and slow (``CORNERS = typ slow``) and the GDS from
-``make cells``. The double-height site comes in with ``ADDITIONAL_SITES =
-osm_dh``, which gives 12 osm_dh rows over the 25 CoreSite rows, and the
-detailed placer places the four stages as multi-height cells on them.
+``blocks/demo/config.mk``. It reads our LEF (the cells, the slice and
+``osmira_sites.lef``), the committed Liberty at typ and slow (``CORNERS = typ
+slow``) and the GDS from ``make cells``. The double-height site comes in with
+``ADDITIONAL_SITES = osm_dh``, which gives 12 osm_dh rows over the 25 CoreSite
+rows, and the detailed placer places the four stages as multi-height cells on
+them.
 
 * Die 140 by 140 um, core 99.84 by 94.50 um. The core is sized for the
   platform's power ring, which the machine notes give a core of about 100 um,
-  and is far more than four stages and seven flops use today (579 um2 of
-  cells). A smaller core was not tried.
-* The race nets are marked do-not-touch after the floorplan
-  (``blocks/demo/keep.tcl``), so the resizer puts no buffer into one rail.
-  The stages themselves are not marked, because a marked instance is left out
-  of ``global_connect`` and would get no supply.
+  and is far more than the block uses today (1564 um2 of cells with the
+  slice's 290 um2, 17% of the core). It did not have to grow for the slice.
+* The race nets (``race*``, which takes in ``race_puf``) are marked
+  do-not-touch after the floorplan (``blocks/demo/keep.tcl``), so the resizer
+  puts no buffer into one rail. The stages themselves are not marked, because
+  a marked instance is left out of ``global_connect`` and would get no supply.
 * Fill is ``sg13g2_fill_1`` to ``sg13g2_fill_8`` only. The kit's decap cells
   break M1.b beside other cells.
 * The power grid is the platform's: Metal1 followpins, TopMetal1 and TopMetal2
-  straps 75.6 um apart and a ring on both.
+  straps 75.6 um apart and a ring on both. The slice's rails are joined to it
+  on Metal1 (below).
 
-``make block`` prints each flow stage's time (15 to 19 s of OpenROAD steps).
+``make block`` prints each flow stage's time. With the slice the OpenROAD
+steps took 115 to 134 s on a shared machine (load 5 to 8 on 8 cores), against
+15 to 19 s before. Most of the increase is pin access: 31 to 35 s in global
+routing and about 30 s more in detailed routing, for the slice's pins of
+several shapes each (``DRT-6000 Macro pin has more than 1 polygon``). The CI
+times below were taken before the slice. Two runs of the flow with the same
+views gave the same odb at every stage.
+
 In ``bash .ci/run`` on a clean clone the block step took 51 s on 8 cores and
 71 s on two (``taskset -c 0,1``), and ``make race`` 99 s on both, in a total
-of 325 and 489 s. Two runs of the flow gave the same SPEF apart from its date
-line.
+of 325 and 489 s, before the slice.
+
+The slice
+---------
+
+The slice is a LEF block (``CLASS BLOCK``, no site), so the flow treats it as a
+macro. ``blocks/demo/macro.tcl`` (``MACRO_PLACEMENT_TCL``) places ``puf`` at
+(50.88, 52.92) um in R0 and locks it. ``osm_slice::place``
+(``blocks/demo/slice.tcl``) refuses a corner that is not a site of an osm_dh
+row, because only there do the slice's outer VSS rails and middle VDD rail lie
+on the followpins. The macro placer then finds no unfixed macro and skips.
+It still checks the fixed one against its halo, and the platform's 40 um halo
+does not fit the core, so ``MACRO_PLACE_HALO`` is 0 0.
+
+The platform's tapcell step cuts the rows around a block, 2.4 um at its sides
+and one CoreSite row above and below, and pdngen draws neither followpins nor
+via stacks over it. The race on the slice's Metal2 and Metal3 therefore gets
+no grid via, wherever the TopMetal1 straps run. Its rails would be left
+floating, so ``blocks/demo/rails.tcl`` (``POST_PDN_TCL``) joins each of the
+three Metal1 rails to the ends of the followpins on either side with a Metal1
+special wire of the rail's own width. It stops the flow if a rail has no
+followpin on one side, as at the edge of the core. In this block each rail is
+bridged from x = 48.48 to 50.88 um and from 89.28 to 91.68 um.
+
+The slice sits at y = 52.92 to 60.48 um, clear of every TopMetal2 strap. The
+via-stack check of ``blocks/demo/straps.tcl`` compares boxes without layers, so
+a slice under a TopMetal1 to TopMetal2 via would be reported although no via
+reaches Metal3. The check never moves a block. It only reports it, and
+``place.tcl`` stops the flow.
+
+OpenROAD runs without Liberty for osm_puf8. It warns that the master has no
+Liberty cell, and the paths from ``puf_launch_ff`` into the slice and from the
+slice to ``puf_cap_q`` and ``puf_cap_qb`` are not timed. The flow's timing
+does not bear on the race, so we made no timing model of the slice.
+
+The slice's A pin reaches its bottom edge and B its top edge, both on
+Metal3, so ``race_puf`` is a routed net with two branches and routing enters
+the race ahead of stage0. In this route it runs from ``puf_launch_ff`` to A and
+on from A to B, and its Elmore delay puts B 0.57 ps behind A at typ and
+0.56 ps at slow (with the Liberty pin loads of 5.46 and 5.28 fF). That alone
+is more than the 0.5 ps that puf_chain allows the whole chain, and no check
+measures it yet. The slice needs A and B joined inside it, or both pins at one
+point, before the block's responses can be taken as the slice's own.
+
+The challenge flops drive C and C_N straight from Q and Q_N, as in the routed
+chain, over 2.6 to 5.9 fF (C) and 0.5 to 3.2 fF (C_N) of wire. The stronger
+drivers that pending row ``todo:block:osm_puf8`` asks for are not in the block
+yet.
+
+``tests/test_straps.py`` places a made-up block (``tests/cases/straps``) on the
+platform's grid. It covers the joined rails in R0 and MX, a block under a grid
+via (reported, not moved, still locked), a corner 10 nm off an osm_dh row or
+off a site, and a CoreSite row that is not an osm_dh row, a block at the
+core's edge and a block without a grid (both fail), and an instance that is
+not a block or is missing.
 
 Power grid and osm_pufsw_2
 --------------------------
@@ -117,33 +209,58 @@ Sign-off
 --------
 
 ``signoff run signoff/osmira.toml`` reads ``6_final.odb`` and ``6_final.gds``
-under ``[routed]``. The block uses osm_pufsw_2 as now drawn, and its GDS
-passes the kit's KLayout DRC and LVS (440 devices match, 650 instances with
-fill, from ``signoff run signoff/osmira.toml --only routed``). Timing,
-antennas and density of the block are not checked by that item.
+under ``[routed]``. The block uses osm_pufsw_2 and osm_puf8 as now drawn, and
+its GDS passes the kit's KLayout DRC and LVS (1200 devices match, 600
+instances with fill, from ``signoff run signoff/osmira.toml --only routed``).
+Timing, antennas and density of the block are not checked by that item.
+
+``uses/osm_arb_2`` stays open. signoff counts the block's own instances, and
+the arbiter is inside the slice, so the block needs a routed osm_arb_2 of its
+own to pass it.
 
 Testbench
 ---------
 
 ``make demo-bench`` runs ``blocks/demo/osm_demo_tb.v`` in Icarus Verilog on
-the netlist, our cell model and the kit's flop models, with ``-gspecify``. For
-each of the 16 challenges it shifts the challenge in and checks ``scan_out``,
-the challenge nets and every stage's C and C_N pins, launches and checks that
-both rails reach the capture flops and return low. It then traces the path:
-it launches twice more with race_a1 or race_b1 held low, and checks that
-exactly the rails that the challenge selects rise at every stage output and
-at the capture flops. It prints ``osm_demo_tb: PASS 2707 checks``.
+the netlist, our cell models (the slice's structural netlist, osm_pufsw_2 and
+osm_arb_2) and the kit's flop models, with ``-gspecify``. It runs all 256
+slice challenges, with the routed chain on the low four bits of each. For each
+it shifts both chains in together and checks ``scan_out``, ``puf_scan_out``,
+the challenge nets, the slice's C and C_N ports and every stage's C and C_N
+pins, in the routed chain and inside the slice. It then launches four times:
 
-Stage0's A and B are one net, so its choice of input cannot be seen in logic.
-Its challenge pins are checked, and a stage0 with its outputs exchanged passes
-the bench.
+* the routed race alone, with both rails reaching the capture flops and the
+  slice held low;
+* the slice's race alone, with every slice rail high, the routed chain held
+  low and the tie decision below;
+* both races twice more with race_a1 and the slice's Y_A0, or race_b1 and
+  Y_B0, held low, so that exactly the rails that the challenge selects rise.
+  A lone edge reaching the arbiter on A sets its latch (Q), one on B raises
+  QB, so the captured response follows the parity of bits 1 to 7.
+
+After each launch the captured response must equal the arbiter's Q and QB at
+the capture edge, and for a slice launch Q xor QB must be 1. Everything must
+return low one clock later. It prints ``osm_demo_tb: PASS 177222 checks``.
+
+Every stage of the slice model gives both rails the same delay, because the
+straight and crossed arcs (105.9 and 106.4 ps) round to the same 1 ps step, so
+in a plain launch both edges reach the arbiter in the same time step. The
+latch model wakes with A and B already high, loads nothing and keeps the 0
+that A low cleared into it, so QB wins every tie. The bench expects QB for
+every plain launch of the slice.
+
+Stage0's A and B are one net in the routed chain, and the slice's A and B are
+one net in the block, so the first stage's choice of input cannot be seen in
+logic. Its challenge pins are checked.
 
 ``tests/faults/demo_challenge_swap.patch`` gives stage1 the bit of stage2 and
-the other way round. The bench then fails on 160 of 2707 checks, in
+the other way round. The bench then fails on 3072 of 177222 checks, in
 ``tests/test_demo_bench.py`` and as the fault ``demo_challenge_swap`` of
 ``signoff run``. The captured responses alone would not show it, because both
 stages still cross once for each set bit. Only the rails after stage1 and the
-pin checks do.
+pin checks do. Exchanged slice challenge bits, a slice A or B fed by the
+routed launch flop, exchanged arbiter inputs and exchanged capture flops also
+failed the bench when tried on a copy.
 
 Routed race
 -----------
@@ -158,7 +275,7 @@ every race net's pins joined give the race without routing. t_a and t_b run from
 the launch clock's 50% point to the 50% rise at cap_a's and cap_b's D pins, and
 a negative difference means rail A arrives first.
 
-.. list-table:: Routed race of osm_demo (``python3 benches/routed_race.py --corner typ,slow`` on the SPEF of ``make block`` dated 01:33:32, 2026-12-20, static osm_pufsw_2)
+.. list-table:: Routed race of osm_demo (``python3 benches/routed_race.py --corner typ,slow`` on the SPEF of ``make block`` dated 05:09:26, 2026-12-20, with the slice in the block)
    :header-rows: 1
 
    * - corner
@@ -169,64 +286,62 @@ a negative difference means rail A arrives first.
      - Liberty walk (ps)
    * - typ
      - 0000
-     - 565.97
-     - 597.02
-     - -31.052
-     - -29.143
+     - 585.12
+     - 603.69
+     - -18.571
+     - -17.744
    * - typ
      - 1111
-     - 582.51
-     - 580.16
-     - +2.354
-     - +1.597
+     - 587.05
+     - 601.55
+     - -14.505
+     - -13.998
    * - typ
      - 0101
-     - 579.21
-     - 583.48
-     - -4.269
-     - -4.313
+     - 600.53
+     - 588.14
+     - +12.386
+     - +11.404
    * - slow
      - 0000
-     - 939.16
-     - 988.60
-     - -49.439
-     - -46.913
+     - 969.92
+     - 999.16
+     - -29.235
+     - -27.988
    * - slow
      - 1111
-     - 965.68
-     - 961.70
-     - +3.980
-     - +3.001
+     - 972.92
+     - 995.83
+     - -22.911
+     - -22.196
    * - slow
      - 0101
-     - 960.41
-     - 967.01
-     - -6.594
-     - -6.596
+     - 994.48
+     - 974.37
+     - +20.107
+     - +18.676
 
 Without routing the two rails arrive together to within the bench's
-resolution (0.000 ps). The router made every B net heavier than its A net:
-2.607, 2.202, 1.033 and 1.924 fF against 0.328, 0.482, 0.436 and 0.740 fF
-after stages 0 to 3. The straight race therefore gives B a handicap of
-31.1 ps at typ, against 0.5 ps for the whole chain in the specification
-(puf_chain) and a mismatch sigma of about 1.2 to 1.6 ps a stage. Crossed and
-alternating challenges move the edge between the heavy and the light nets, and
-the crossed one now gives A the handicap. Every die with this route would
-answer A on the straight challenge. The route follows the placement, which
-changed with the narrower cell: on the first route of the ratioed cell the
-straight race gave -15.1 ps at typ. This is finding 2 of the first design
+resolution (0.000 ps). The route changed when the slice came in, and the
+router now made three of the four B nets heavier than their A nets: 2.261,
+3.179, 1.721 and 1.820 fF against 2.684, 1.239, 0.988 and 0.446 fF after
+stages 0 to 3. The straight race gives B a handicap of 18.6 ps at typ, against
+0.5 ps for the whole chain in the specification (puf_chain) and a mismatch
+sigma of about 1.2 to 1.6 ps a stage. The crossed race favours A as well (14.5 ps),
+and the alternating one gives B the lead by 12.4 ps. Every die with this route would
+answer A on the straight challenge. The route follows the placement: the route
+before the slice gave -31.1 ps on the straight race at typ, and the first
+route of the ratioed cell -15.1 ps. This is finding 2 of the first design
 review: the PUF must be the abutted slice, and the routed stages stay a
 comparison.
 
 The last column is a second figure for the same difference. It walks each path
 through the Liberty delay and slew tables with the SPEF load of each net and
 adds each wire's Elmore delay. It agrees with the simulation in sign on every
-row, within 6% on the straight and alternating races and within 33% on the
-crossed race, where routing adds least. That holds both the size and the sign
-of what routing adds.
+row and within 8% in size.
 ``tests/test_routed_race.py`` holds the two figures together on a SPEF of our
 own (``tests/cases/routed_race/skewed.spef.txt``).
 
 The bench uses one RC corner for both process corners, because OpenRCX
-extracts one here. Couplings to the clock nets would also be grounded, and
-they are 0 fF in this route.
+extracts one here. Couplings to the clock nets are grounded as well. They
+come to 0.12 fF in this route, all on one leaf of the clock tree.

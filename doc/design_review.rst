@@ -26,12 +26,12 @@ Severity is as the first review rated it.
      - PUF stages joined by routed nets. At about 0.17 fF/um and 3 ps/fF, 2 um of route difference uses a stage's whole 1 ps, so responses follow the router and repeat from die to die.
      - high
      - Eight stages and the arbiter abut in the slice osm_puf8, with drawn, mirrored wires of equal length, placed as one instance.
-     - Routed race of the demo block on its extracted parasitics (``python3 benches/routed_race.py``, note Demo block): routing alone puts rail B 15.1 ps behind rail A at typ and 23.3 ps at slow on the all-straight challenge, 4.4 and 2.1 ps on the all-crossed and alternating ones at typ. A Liberty walk of the same paths agrees within 4%. tests/test_routed_race.py. Pending: ``todo:block:osm_puf8``, ``osmira:spec:puf_chain`` (on the slice's extraction).
+     - Routed race of the demo block on its extracted parasitics (``python3 benches/routed_race.py``, note Demo block): routing alone puts rail B 15.1 ps behind rail A at typ and 23.3 ps at slow on the all-straight challenge, 4.4 and 2.1 ps on the all-crossed and alternating ones at typ. A Liberty walk of the same paths agrees within 4%. tests/test_routed_race.py. The slice osm_puf8 abuts the eight stages and the arbiter with drawn Metal4 wires of one cell width, balanced to within 0.0012 fF a position in extraction (note Layout, osm_puf8), and one launch pin on a drawn symmetric fork. Spec row puf_chain on the slice's extraction (benches/puf_chain.sp, ``signoff sim signoff/osmira.toml puf_chain``): worst 0.264 ps at typ and 0.368 ps at slow, all-straight, against 33.1 ps and 52.8 ps for the block's four routed stages printed beside it. Pending: ``todo:block:osm_puf8`` (challenge drivers, no routing blockage over the slice).
    * - 3
      - Offsets as large as the random signal. 1 ps a stage and 1 ps at the arbiter give 9 ps against about 4.4 ps of mismatch sigma over eight stages, so most chips answer alike. arb_race at 5 ps skew tested outside the band of most real races.
      - high
      - pufsw_balance at most 0.1 ps, puf_chain 0.5 ps, arb_offset within 0.3 ps, arb_race at 0.5 ps skew, stretch row puf_chain_spread of at least 3 ps over 30 mismatch samples.
-     - Spec row pufsw_balance in ``signoff run``: 0.0114 ps, the worst of typ and slow, on the static cell (0.0013 and 0.0004 ps on the ratioed one; benches/pufsw_balance.sp, tests/test_pufsw_balance.py). For the arbiter, spec rows arb_offset (benches/arb_offset.sp: 0.0156 ps at typ and at slow, the middle of the last 0.031 ps bracket) and arb_race with arb_race_count (benches/arb_race.sp: 4 decisions, 0 wrong, at typ and at slow) on the extracted osm_arb_2, driven through an extracted osm_pufsw_2. The fault arb_skewed (A_PI1 widened from 0.50 to 0.70 um in schematic and layout) is caught by arb_offset in ``signoff run``: 1.08 ps at typ and 1.64 ps at slow on its extraction. tests/test_arb_resolution.py runs both decks on behavioural cells (offsets of 0.52 and 12.9 ps found within 0.05 ps, a stuck and an undecided arbiter counted wrong). Pending: ``osmira:spec:puf_chain``, ``todo:bench:puf_chain_spread``.
+     - Spec row pufsw_balance in ``signoff run``: 0.0114 ps, the worst of typ and slow, on the static cell (0.0013 and 0.0004 ps on the ratioed one; benches/pufsw_balance.sp, tests/test_pufsw_balance.py). For the arbiter, spec rows arb_offset (benches/arb_offset.sp: 0.0156 ps at typ and at slow, the middle of the last 0.031 ps bracket) and arb_race with arb_race_count (benches/arb_race.sp: 4 decisions, 0 wrong, at typ and at slow) on the extracted osm_arb_2, driven through an extracted osm_pufsw_2. The fault arb_skewed (A_PI1 widened from 0.50 to 0.70 um in schematic and layout) is caught by arb_offset in ``signoff run``: 1.08 ps at typ and 1.64 ps at slow on its extraction. tests/test_arb_resolution.py runs both decks on behavioural cells (offsets of 0.52 and 12.9 ps found within 0.05 ps, a stuck and an undecided arbiter counted wrong). On the slice osm_puf8, spec row puf_chain gives 0.264 ps at typ and 0.368 ps at slow, and the stretch row puf_chain_spread 6.91 ps sigma of the all-straight difference over 30 mismatch samples at typ (``signoff sim signoff/osmira.toml puf_chain``), against the 3 ps asked.
    * - 4
      - xor3_keeper_cut could not fail xor3_hold. In idle both keepers are off with or without the cut, a held wave glitched Y_T by at most 121 mV, and a floating cut gate stops ngspice, which is no catch.
      - high
@@ -126,7 +126,7 @@ The architecture asks for the two racing halves to be mirror images about the VD
      - Turning the upper half reverses its flow along the row, so the stage-to-stage wires of osm_puf8 can no longer be mirror images. Wires from each output pin to the next data strap were estimated at 2.9 um against 5 to 8 um, which would put an all-straight race 11 ps apart.
      - high
      - Each output pin carries a Metal2 strap that passes under its own rail's data strap (x = 1.23 um for Y_A, 3.09 um for Y_B in the static cell). A stage-to-stage wire starting there runs exactly one cell width, and the two wires of a stage are point images over the same periodic surroundings.
-     - Rule written into pending row ``todo:block:osm_puf8``. Pending: ``osmira:spec:puf_chain``.
+     - osm_puf8 draws each wire so, on Metal4 (note Layout, osm_puf8). The B wires still pass different stage metal than the A wires, because both rails run to the right through turned stages, so balancing stubs on the lighter wire make the extracted totals equal within 0.0012 fF. tests/test_puf8.py keeps the drawn neighbours as a strict xfail and holds the extracted balance. Spec row puf_chain: 0.264 ps at typ, 0.368 ps at slow.
    * - 2
      - The first challenge crossing put C's Metal3 over rail A's node line, so rail A was heavier by a few aF on C, giving 0.040 ps a stage at typ and 0.064 ps at slow with the same sign, 0.73 ps over eight all-straight stages at slow.
      - high

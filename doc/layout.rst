@@ -178,3 +178,135 @@ rails.
 The supply pins sit on the turn's centre line, x = 2.16 um, so the pin layer
 is point-symmetric like the rest. ``tests/test_arb_layout.py`` compares the two
 halves layer by layer under the turn, and checks the strap offsets and spans.
+
+osm_puf8
+--------
+
+The slice is eight osm_pufsw_2 stages and osm_arb_2 abutted on one osm_dh row
+pair, 38.40 by 7.56 um (eighty sites). Stage k stands at x = 4.32k um and the
+arbiter at 34.56 um, none of them turned or mirrored. The top cell holds only
+the race wires, the launch fork, the challenge lines, the arbiter's output
+lines and the pins. ``osmira/pcells/puf8.py`` draws it and
+``tests/test_puf8.py`` checks the drawing and its extraction.
+
+Race wires
+~~~~~~~~~~
+
+Each stage-to-stage wire starts on the output strap under its own rail's data
+strap and runs one stage width to the next data strap, so every wire has the
+same length. The wires are on Metal4, where the cells have no metal. In the
+frame of the driving stage, a wire of rail A leaves through a Via2 and Via3
+stack at (1.23, 0.80) um, runs at y = 1.145 um, steps up at x = 0.82 um of the
+next cell and lands on its A strap at (1.23, 1.60) um through a second stack.
+The step clears the next wire's start by Mn.b, and the run keeps Mn.b below the
+entry stack. Each stack carries a Metal3 pad 0.50 um long for Mn.d.
+
+A wire of rail B is the A wire mirrored about the VDD rail and moved 1.86 um to
+the right, so the Metal4 of both rails has the same shapes and neighbours. Its
+stack pads are turned back to stand where the stage's turn puts A's pads, so
+each pad sees the same stage metal as its image.
+
+Balance
+~~~~~~~
+
+The stages are turned while both rails run to the right. A B wire therefore
+passes over the receiving stage's output strap where the A wire passes over
+the driving stage's own, and no drawing of a rightward wire on both rails
+avoids it. We measured the wiring of each net with
+``signoff extract signoff/osmira.toml osm_puf8``, A less B in fF, with the stage
+to stage nets named by their driving stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - wires
+     - stage0
+     - stages 1 to 5
+     - stage6
+     - stage7 (arbiter)
+   * - Metal3, as first drawn
+     - -0.083
+     - -0.103 to -0.104
+     - -0.094
+     - +0.086
+   * - Metal4, same shapes
+     - -0.030
+     - -0.036 to -0.037
+     - -0.025
+     - +0.035
+   * - Metal4, entry at 2.20 um, run at 1.745 um
+     - -0.042
+     - -0.037
+     - -0.025
+     - +0.062
+   * - Metal4, entry at 3.30 um, run at 2.845 um
+     - -0.039
+     - -0.028
+     - -0.015
+     - +0.110
+   * - Metal4 with the stubs
+     - 0.000
+     - -0.0005 to +0.0005
+     - -0.0006
+     - -0.0012
+
+On Metal4 most of what is left is coupling between consecutive wires of one
+rail, where B had 0.027 fF more a position. The lighter wire of each position
+therefore gets a stub: its step at x = 0.82 um runs on below the run, beside
+the next start of the same rail, so most of what the stub adds is coupling to
+that wire. The stub also loads the next wire, so each length follows from the
+one before it and the lengths alternate between 0.045 and 0.12 um on rail A for
+stages 0 to 6. The arbiter's inputs have no later wire beside them and need
+0.94 um on rail B, which stops half of Mn.b inside the top edge. The lengths
+were found by a secant search, position by position from stage0, on the same
+extraction. Each net then carries 3.560 to 3.733 fF of wiring. Coupling to the
+next wire of the same rail stays up to 0.014 fF apart (A more at stages 0 to 5,
+B more at stages 6 and 7). Coupling to the other rail's nets is the same at
+stages 1 to 5, and 0.027 fF apart at stage0 and 0.036 fF apart at the arbiter,
+where one of the pair has no neighbour.
+
+The same stubs on Metal3 wires balance the totals as well, but they needed
+0.175 to 0.325 um, left 0.02 to 0.03 fF more same-rail coupling on A, and the
+arbiter's B stub would have needed 1.9 um, more than the room to the top edge.
+
+Launch fork
+~~~~~~~~~~~
+
+One pin, L, launches both rails. It reaches stage0's A strap (x = 1.23 um) and
+B strap (x = 3.09 um) through a fork that is point-symmetric about the stage
+centre (2.16, 3.78) um. A stack on A's strap 0.48 um below the VDD rail rises
+on Metal4 to the rail and runs along it to the centre, and B's half is the same
+turned. The stack pads keep Mn.b from C's Metal3 over the rail. The stem leaves
+the centre upward, steps left to x = 1.92 um at y = 5.0 um, and ends at the top
+edge in a Metal4 pad 0.48 um wide. The stem is common to both rails. Where it
+runs decides how much it couples to Y_B0, and at x = 1.92 um L couples 0.176 fF
+to Y_A0 and 0.177 fF to Y_B0 (a straight stem at 2.16 um gave 0.012 fF more to
+Y_B0).
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer at the edge
+     - edge
+   * - L
+     - input
+     - Metal4 pad at x = 1.68 to 2.16 um
+     - top
+   * - C0 to C7, C0_N to C7_N
+     - input
+     - Metal2 pads, 0.48 um wide
+     - top and bottom
+   * - Q
+     - output
+     - Metal2 pad
+     - top
+   * - QB
+     - output
+     - Metal2 pad
+     - bottom
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, VSS at both outer rails
+     - left and right

@@ -25,6 +25,7 @@ NEAREST = {
     "osm_rsmp_1": {"sg13g2_dfrbpq_1": 1},
     "osm_dcap_1": {"sg13g2_decap_4": 1},
     "osm_pufsw_1": {"sg13g2_mux2_1": 2},
+    "osm_puf8": {"sg13g2_mux2_1": 16, "sg13g2_dlhq_1": 1},
 }
 
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)

@@ -6,6 +6,7 @@ from typing import Callable
 
 from . import ROOT, lef, libread, pcells, verilog
 from .circuits import arb as arb_circuit
+from .circuits import puf8 as puf8_circuit
 from .circuits import pufsw as pufsw_circuit
 
 # specify delays come from the committed typical Liberty
@@ -40,7 +41,7 @@ class Cell:
     model: Callable                # (name, values, command, specify delays) -> Verilog
     directions: Callable           # parameter values -> {pin: LEF direction}
     checks: dict = field(default_factory=dict)     # parameter: check of its string value
-    site: str = "osm_dh"
+    site: str | None = "osm_dh"                     # None for a block
 
 
 # CELLS
@@ -52,6 +53,10 @@ def pufsw_directions(values):
 
 def arb_directions(values):
     return {pin: "INPUT" for pin in arb_circuit.INPUTS} | {pin: "OUTPUT" for pin in arb_circuit.OUTPUTS}
+
+
+def puf8_directions(values):
+    return {pin: "INPUT" for pin in puf8_circuit.INPUTS} | {pin: "OUTPUT" for pin in puf8_circuit.OUTPUTS}
 
 
 CELLS = {
@@ -66,6 +71,12 @@ CELLS = {
         lambda values: arb_circuit.osm_arb_2(),
         lambda name, values, command, delays: verilog.arbiter_model(name, command, delays),
         arb_directions),
+    "osm_puf8": Cell(
+        pcells.Puf8,
+        lambda values: puf8_circuit.osm_puf8(),
+        lambda name, values, command, delays: verilog.slice_model(name, puf8_circuit.STAGES, command),
+        puf8_directions,
+        site=None),
 }
 
 
@@ -85,7 +96,7 @@ def views(name, parameters, command):
         f"lef/{name}.lef": lef.cell_lef(layout, top, cell.site, cell.directions(values), command),
         "lef/osmira_sites.lef": lef.sites(SITES_COMMAND),
         f"cells/{name}.spice": cell.circuit(values).spice(command),
-        f"verilog/{name}.v": cell.model(name, values, command, specify_delays(name)),
+        f"verilog/{name}.v": cell.model(name, values, command, specify_delays(name) if cell.site else {}),
     }
 
 

@@ -2,9 +2,9 @@ import klayout.db as db
 
 from .rules import load
 
-METALS = ["Metal1", "Metal2", "Metal3"]
-LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]   # as LEF lists them
-CUTS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]   # as LEF lists them
+CUTS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4")]
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -91,7 +91,10 @@ def rectangles(region):
 
 
 def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
-    """LEF MACRO text of a drawn cell; directions maps each pin to INPUT or OUTPUT."""
+    """LEF MACRO text of a drawn cell; directions maps each pin to INPUT or OUTPUT.
+
+    A cell with no site is written as a block (CLASS BLOCK).
+    """
     rules = rules or load()
     outline = _region(layout, cell, rules, "prBoundary").bbox()
     if outline.empty() or outline.left != 0 or outline.bottom != 0:
@@ -103,13 +106,12 @@ def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
 
     lines = [
         f"MACRO {cell.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {'CORE' if site else 'BLOCK'} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {um(outline.width())} BY {um(outline.height())} ;",
         f"  SYMMETRY {symmetry} ;",
-        f"  SITE {site} ;",
-    ]
+    ] + [f"  SITE {site} ;"] * bool(site)
     for pin in list(directions) + list(POWER):
         lines += [f"  PIN {pin}"]
         if pin in POWER:

@@ -152,9 +152,11 @@ def test_failing_pcell_is_reported(monkeypatch):
 
 
 # EVERY CELL OF THE TABLE
-def test_table_names_every_cell():
+def test_table_names_every_row_cell():
+    # the package's list holds the row cells, which have area budgets; the slice is a block
     from osmira import CELLS, cell
-    assert list(cell.CELLS) == CELLS
+    assert [name for name, entry in cell.CELLS.items() if entry.site] == CELLS
+    assert [name for name, entry in cell.CELLS.items() if not entry.site] == ["osm_puf8"]
 
 
 @pytest.fixture(scope="module")

@@ -12,9 +12,11 @@ NEEDED = ["Makefile", "blocks", "verilog", "tests/faults"]
 PASSED = re.compile(r"^osm_demo_tb: PASS (\d+) checks$", re.M)
 MISMATCH = re.compile(r"^MISMATCH (\S+) = ", re.M)
 
-# reset, then per challenge the shift, one plain and two traced launches
-LAUNCH = 2 + 2 + 1 + 8 + 2 + 2 + 1 + 8 + 2 + 16
-CHECKS = (3 + 16) + 16 * ((4 + 16) + LAUNCH + 2 * (LAUNCH + 8))
+# reset, then per challenge the shift of both chains, a launch of each race
+# alone and two traced launches of both
+CHAINS = 4 * 4 + 8 * 6
+LAUNCH = 4 + 4 + (2 + 8 + 16 + 2) + 4 + (5 + 2 + 8 + 16 + 2) + (4 + CHAINS)
+CHECKS = (6 + CHAINS) + 256 * ((2 * 8 + CHAINS) + 2 * LAUNCH + 2 * (LAUNCH + 8 + 16))
 
 
 def bench(folder, **env):
@@ -80,9 +82,9 @@ def test_swapped_challenge_fails(tmp_path):
     assert result.returncode != 0
     assert not PASSED.search(result.stdout)
 
-    # 8 challenges with bits 1 and 2 unequal, each with 4 chain reads of 4
+    # 128 challenges with bits 1 and 2 unequal, each with 5 chain reads of 4
     # wrong pins and 2 traced launches on the wrong stage 2 rail
-    assert f"osm_demo_tb: FAIL {8 * (4 * 4 + 2 * 2)} of {CHECKS} checks" in result.stdout
+    assert f"osm_demo_tb: FAIL {128 * (5 * 4 + 2 * 2)} of {CHECKS} checks" in result.stdout
     assert set(MISMATCH.findall(result.stdout)) == {"stage1.C", "stage1.C_N", "stage2.C", "stage2.C_N",
                                                      "race_a2", "race_b2"}
 
@@ -93,8 +95,9 @@ def test_swapped_challenge_fails(tmp_path):
 
 # MISSING OR GARBLED INPUTS
 
-def test_missing_model_fails(tmp_path):
-    refused(bench(copy(tmp_path, ["verilog/osm_pufsw_2.v"])), "verilog/osm_pufsw_2.v: No such file")
+@pytest.mark.parametrize("cell", ["osm_pufsw_2", "osm_arb_2", "osm_puf8"])
+def test_missing_model_fails(tmp_path, cell):
+    refused(bench(copy(tmp_path, [f"verilog/{cell}.v"])), f"verilog/{cell}.v: No such file")
 
 
 def test_truncated_model_fails(tmp_path):

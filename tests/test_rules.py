@@ -30,6 +30,8 @@ def test_table_agrees_with_kit():
     ("v1_space = 0.22", "v1_space = 0.21", "drc.v1_space"),
     ("NWell = [31, 0]", "NWell = [32, 0]", "layers.NWell"),
     ("prBoundary = [189, 4]", "prBoundary = [189, 0]", "layers.prBoundary"),
+    ("Via3 = [49, 0]", "Via3 = [29, 0]", "layers.Via3"),
+    ("Metal4 = [50, 0]", "Metal4 = [50, 2]", "layers.Metal4"),
     ("[drc]\n", "[drc]\nact_fancy = 0.2\n", "drc.act_fancy"),
 ])
 def test_kit_disagreement_is_named(tmp_path, old, new, name):

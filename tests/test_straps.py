@@ -84,3 +84,64 @@ def test_block_without_grid_fails():
     code, text, found = place(40320, grid=0)
     assert code != 0
     assert "no power grid vias" in text
+
+
+# THE SLICE AS A BLOCK
+def slice_block(x, y, orient="R0", inst="block", grid=1):
+    code, text = openroad("slice.tcl", SLICE_X=x, SLICE_Y=y, SLICE_ORIENT=orient, SLICE_INST=inst, SLICE_GRID=grid)
+    rails = re.findall(r"^rail (VDD|VSS) (\d+) (\d+) gaps (\d+)$", text, re.M)
+    return code, text, rails
+
+
+def test_block_rails_joined_to_followpins():
+    code, text, rails = slice_block(50.88, 52.92)
+    assert code == 0, text
+    assert re.search(r"^location 50880 52920 LOCKED$", text, re.M)
+    # the rows are cut 2.4 um either side, and the followpins end with them
+    assert sorted(rails) == [("VDD", "56480", "56920", "0"), ("VSS", "52700", "53140", "0"),
+                             ("VSS", "60260", "60700", "0")]
+    assert text.count("joined from 48480 to 62880") == 3
+
+
+def test_block_turned_about_x_keeps_its_rails():
+    code, text, rails = slice_block(66.72, 68.04, orient="MX")
+    assert code == 0, text
+    assert sorted(rails) == [("VDD", "71600", "72040", "0"), ("VSS", "67820", "68260", "0"),
+                             ("VSS", "75380", "75820", "0")]
+    assert re.search(r"^straps $", text, re.M)
+
+
+def test_block_over_grid_via_is_reported_not_moved():
+    # R0 puts the block's Metal3 under the TopMetal1 to TopMetal2 via at x 71.56, y 74.08 um
+    code, text, rails = slice_block(66.72, 68.04)
+    assert code == 0, text
+    assert re.search(r"^straps block$", text, re.M)
+    assert re.search(r"^after 66720 68040 LOCKED$", text, re.M)
+    assert "moved" not in text
+
+
+@pytest.mark.parametrize("x, y", [(50.88, 52.93), (50.89, 52.92), (50.88, 56.70)])
+def test_block_off_an_osm_dh_site_fails(x, y):
+    code, text, rails = slice_block(x, y)
+    assert code != 0
+    assert "is not a site of an osm_dh row" in text
+
+
+def test_block_at_core_edge_has_no_followpin_and_fails():
+    code, text, rails = slice_block(20.16, 22.68)
+    assert code != 0
+    assert "no VDD followpin on both sides of block" in text
+
+
+def test_block_without_grid_fails():
+    code, text, rails = slice_block(50.88, 52.92, grid=0)
+    assert code != 0
+    assert "no VDD followpin on both sides of block" in text
+
+
+@pytest.mark.parametrize("inst, message", [("stage", "stage is a osm_pufsw_2, not a block"),
+                                           ("slice", "no instance slice")])
+def test_wrong_instance_fails(inst, message):
+    code, text, rails = slice_block(50.88, 52.92, inst=inst)
+    assert code != 0
+    assert message in text

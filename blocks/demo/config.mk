@@ -11,8 +11,8 @@ export VERILOG_FILES = $(OSMIRA)/blocks/demo/osm_demo.v
 export SDC_FILE = $(OSMIRA)/blocks/demo/osm_demo.sdc
 
 # osmira views; the double-height site comes in with the cells' LEF
-export ADDITIONAL_LEFS = $(OSMIRA)/lef/osmira_sites.lef $(OSMIRA)/lef/osm_pufsw_2.lef
-export ADDITIONAL_GDS = $(OSMIRA)/build/gds/osm_pufsw_2.gds
+export ADDITIONAL_LEFS = $(OSMIRA)/lef/osmira_sites.lef $(OSMIRA)/lef/osm_pufsw_2.lef $(OSMIRA)/lef/osm_puf8.lef
+export ADDITIONAL_GDS = $(OSMIRA)/build/gds/osm_pufsw_2.gds $(OSMIRA)/build/gds/osm_puf8.gds
 export ADDITIONAL_TYP_LIBS = $(OSMIRA)/lib/osmira_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(OSMIRA)/lib/osmira_slow_1p08V_125C.lib
 export CORNERS = typ slow
@@ -22,6 +22,13 @@ export ADDITIONAL_SITES = osm_dh
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.60
+
+# The slice is placed before the grid and joined to it after. The macro
+# placer only finds it fixed, but still refuses it inside the platform's
+# halo of 40 um.
+export MACRO_PLACE_HALO = 0 0
+export MACRO_PLACEMENT_TCL = $(OSMIRA)/blocks/demo/macro.tcl
+export POST_PDN_TCL = $(OSMIRA)/blocks/demo/rails.tcl
 
 export POST_FLOORPLAN_TCL = $(OSMIRA)/blocks/demo/keep.tcl
 export POST_DETAIL_PLACE_TCL = $(OSMIRA)/blocks/demo/place.tcl

@@ -2,7 +2,8 @@
 # its middle rail on Metal2 and Metal3) off the power grid's via stacks, which
 # pdngen drops on every followpin under a strap before any cell is placed.
 # A cell in conflict is moved along its row to the nearest clear site, made
-# FIRM, and the rest are legalised around it.
+# FIRM, and the rest are legalised around it. A block (the slice) is never
+# moved here: it is placed fixed before the grid, and check reports it.
 
 namespace eval osm_straps {
   variable space 210   ;# Metal2 to Metal5 spacing, dbu
@@ -87,6 +88,7 @@ namespace eval osm_straps {
     set moved 0
     foreach inst [$block getInsts] {
       set master [$inst getMaster]
+      if { [$master isBlock] } { continue }
       set shapes [upper_shapes $master]
       if { [llength $shapes] == 0 } { continue }
       lassign [$inst getLocation] x y
@@ -122,7 +124,7 @@ namespace eval osm_straps {
 
     # later legalisation (clock tree, repair) must not move them back
     foreach inst [$block getInsts] {
-      if { [llength [upper_shapes [$inst getMaster]]] > 0 } {
+      if { ![[$inst getMaster] isBlock] && [llength [upper_shapes [$inst getMaster]]] > 0 } {
         $inst setPlacementStatus FIRM
       }
     }

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 
 from ..rules import load
-from . import arb, pufsw
+from . import arb, puf8, pufsw
 
 PIN_NAME = re.compile(r"^[A-Z][A-Z0-9]*$")
 TAKEN = {"A", "B", "Y_A", "Y_B", "VDD", "VSS", "N_A", "N_B"}
@@ -41,6 +41,19 @@ class Arbiter2(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         arb.draw(self.layout, self.cell, load())
+
+
+class Puf8(db.PCellDeclarationHelper):
+    """PUF slice: eight osm_pufsw_2 stages and osm_arb_2, abutted and wired."""
+
+    def display_text_impl(self):
+        return "osm_puf8"
+
+    def produce_impl(self):
+        # the stages are variants of their own PCells in this layout, so the
+        # slice places the same cells that are built on their own
+        cells = {name: self.layout.create_cell(name, {}).cell_index() for name in ("osm_pufsw_2", "osm_arb_2")}
+        puf8.draw(self.layout, self.cell, load(), cells)
 
 
 class Library(db.Library):
@@ -87,4 +100,16 @@ def instantiate(name, declarations, checks, parameters):
     layout.dbu = lib.layout().dbu
     top = layout.create_cell(name)
     top.copy_tree(variant)
+
+    # a variant made earlier in the session may hold a PCell's plain name, so
+    # the cells placed below the top take their PCell's name back
+    renamed = {}
+    for index in variant.called_cells():
+        source = lib.layout().cell(index)
+        if source.is_pcell_variant() and source.name != source.basic_name():
+            if source.basic_name() in renamed.values():
+                raise ParameterError(f"{name} places two variants of {source.basic_name()}")
+            renamed[source.name] = source.basic_name()
+    for old, new in renamed.items():
+        layout.cell(old).name = new
     return layout, top, values

@@ -1,0 +1,235 @@
+import importlib.util
+import itertools
+import os
+import random
+
+import pytest
+
+from osmira import ROOT
+
+CASES = ROOT / "tests" / "cases" / "puf_response"
+FAKE = ROOT / "tests" / "cases" / "puf_chain" / "fake_slice.spice"
+KIT_ROOT = os.environ.get("PDK_ROOT", "/nonexistent")
+VDD = 1.2
+
+spec = importlib.util.spec_from_file_location("puf_response", ROOT / "benches" / "puf_response.py")
+response = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(response)
+
+# three samples, four challenges: the pairs differ in 2, 2 and 4 of 4 bits
+TABLE = [
+    [0, 1, 1, 0],
+    [1, 1, 0, 0],
+    [0, 0, 1, 1],
+]
+
+
+def case(name):
+    return (CASES / f"{name}.out").read_text()
+
+
+# CHALLENGES
+def test_challenges_are_fixed():
+    assert response.challenges() == [
+        "00000000", "11111111", "01010101", "11011100", "11111010", "00011111", "10000110", "10000100",
+        "01001100", "01101101", "00110000", "01101000", "00100100", "00000010", "10001011", "01000001",
+    ]
+
+
+def test_challenges_differ():
+    chosen = response.challenges()
+    assert len(chosen) == 16 == len(set(chosen))
+    assert all(len(bits) == 8 and set(bits) <= {"0", "1"} for bits in chosen)
+
+
+# DECISIONS
+@pytest.mark.parametrize("q, qb, expected", [
+    (1.2, 0.0, 1),
+    (0.0, 1.2, 0),
+    (1.0801, 0.1199, 1),          # just inside both thresholds
+    (0.1199, 1.0801, 0),
+    (1.0799, 0.0, None),          # Q just short of its rail
+    (1.2, 0.1201, None),          # QB just off ground
+    (0.6, 0.6, None),
+    (1.2, 1.2, None),
+])
+def test_bit(q, qb, expected):
+    assert response.bit(q, qb, VDD) == expected
+
+
+def test_read_good():
+    assert response.read(case("good"), 3, VDD, "good") == [(-19.023, 1), (-1.201, 1), (1.755, 0)]
+
+
+def test_read_qb_won():
+    assert [value for _, value in response.read(case("qb_won"), 3, VDD, "qb")] == [0, 0, 1]
+
+
+def test_read_keeps_an_undecided_race():
+    assert response.read(case("undecided"), 3, VDD, "undecided")[1] == (0.00001, None)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing", "races 2 missing"),
+    ("twice", "printed twice"),
+    ("extra", "races 3 missing or unexpected"),
+    ("garbled", "not a number"),
+    ("nan", "not a number"),
+    ("empty", "races 0, 1, 2 missing"),
+])
+def test_bad_output_fails(name, message):
+    with pytest.raises(response.BenchError, match=message):
+        response.read(case(name), 3, VDD, name)
+
+
+# STATISTICS
+def test_uniqueness_of_the_hand_table():
+    assert response.uniqueness(TABLE) == pytest.approx(2 / 3)
+
+
+def test_uniqueness_from_counts_of_the_hand_table():
+    assert response.ones_counts(TABLE) == [1, 2, 2, 1]
+    assert response.uniqueness_from_counts(TABLE) == pytest.approx(2 / 3)
+
+
+def test_bias_of_the_hand_table():
+    assert response.bias(TABLE) == pytest.approx([1 / 3, 2 / 3, 2 / 3, 1 / 3])
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_statistics_in_every_row_order(order):
+    table = [TABLE[index] for index in order]
+    assert response.uniqueness(table) == pytest.approx(2 / 3)
+    assert response.uniqueness_from_counts(table) == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("samples, width", [(2, 1), (5, 16), (30, 16), (7, 3)])
+def test_both_calculations_agree(samples, width):
+    draw = random.Random(samples * 100 + width)
+    table = [[draw.randint(0, 1) for _ in range(width)] for _ in range(samples)]
+    assert response.uniqueness(table) == pytest.approx(response.uniqueness_from_counts(table), abs=1e-12)
+
+
+def test_equal_and_opposite_samples():
+    assert response.uniqueness([[0, 1, 1], [0, 1, 1]]) == 0
+    assert response.uniqueness([[0, 1, 1], [1, 0, 0]]) == 1
+    assert response.bias([[0, 1, 1], [1, 0, 0]]) == [0.5, 0.5, 0.5]
+
+
+@pytest.mark.parametrize("table, message", [
+    ([[0, 1, None, 0], [1, 1, 0, 0]], "undecided"),
+    ([[0, 1, 1, 0]], "two samples"),
+    ([[0, 1, 1, 0], [1, 1, 0]], "same challenges"),
+    ([[], []], "same challenges"),
+    ([[0, 1, 2, 0], [1, 1, 0, 0]], "not 0 or 1"),
+    ([[0, 1, True, 0], [1, 1, 0, 0]], "not 0 or 1"),
+    ([[0, 1, "1", 0], [1, 1, 0, 0]], "not 0 or 1"),
+])
+def test_table_refused(table, message):
+    for calculation in (response.uniqueness, response.uniqueness_from_counts, response.bias):
+        with pytest.raises(response.BenchError, match=message):
+            calculation(table)
+
+
+def test_bits_against_the_first_arrival_in_both_orders():
+    results = [[(-2.0, 1), (3.0, 0), (-0.4, 0)], [(0.5, 1), (-1.0, 1), (0.0, 1)], [(1.0, None), (-1.0, 1), (2.0, 0)]]
+    assert response.against_sign(results) == [(0, 2), (1, 0)]
+
+
+# REPORT
+def results_of(table):
+    return [[(-1.0 if value else 1.0, value) for value in row] for row in table]
+
+
+def test_report_with_every_race_decided():
+    chosen = ["00000000", "11111111", "01010101", "11011100"]
+    lines, decided = response.report(chosen, [1, 2, 3], results_of(TABLE), ["slice.spice"], ["ab" * 32], "python3 x")
+    assert decided
+    assert lines[0] == "# generated by python3 x, do not edit"
+    assert "#   slice.spice (sha256 abababababababab)" in lines
+    assert "     0     1  0110" in lines and "     2     3  0011" in lines
+    assert "uniqueness over 3 pairs of samples = 0.666667" in lines
+    assert "uniqueness from the counts of ones = 0.666667" in lines
+    assert "        1     2  0.667" in lines
+
+
+def test_report_refuses_statistics_with_an_undecided_race():
+    table = [row[:] for row in TABLE]
+    table[1][2] = None
+    chosen = ["00000000", "11111111", "01010101", "11011100"]
+    lines, decided = response.report(chosen, [1, 2, 3], results_of(table), ["slice.spice"], ["ab" * 32], "python3 x")
+    assert not decided
+    assert "     1     2  11u0" in lines
+    assert "undecided races: 1, so uniqueness and bias are not computed" in lines
+    assert not any(line.startswith("uniqueness") for line in lines)
+
+
+# DECK
+def test_deck_races_the_chain_circuit(tmp_path):
+    _, circuit = response.circuit()
+    text = response.sample_deck(7, ["00000000", "01010101"], [tmp_path / "slice.spice"], KIT_ROOT)
+    lines = text.splitlines()
+    assert lines[1:3] == [".lib cornerMOSlv.lib mos_tt_mismatch", ".option seed=7"]
+    assert circuit.strip("\n") in text
+    assert "set num_threads=1" in lines
+    assert lines.count("reset") == 2
+    assert "alterparam bit1=1" in lines and "alterparam bit7=1" in lines
+    assert 'echo "race 1 skew_ps = $&skew q = $&q_end qb = $&qb_end"' in lines
+
+
+@pytest.mark.parametrize("seed, chosen, message", [
+    (0, ["00000000"], "seed 0"),
+    (1, ["0000000"], "not 8 bits"),
+    (1, ["0000000x"], "not 8 bits"),
+])
+def test_deck_refused(tmp_path, seed, chosen, message):
+    with pytest.raises(response.BenchError, match=message):
+        response.sample_deck(seed, chosen, [tmp_path / "slice.spice"], KIT_ROOT)
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(response.BenchError, match="no netlist"):
+        response.measure(2, [tmp_path / "none.spice"], KIT_ROOT, tmp_path / "work")
+
+
+# SAMPLE ON THE FAKE SLICE
+def test_sample_on_the_fake_slice(tmp_path):
+    fake = tmp_path / "fake.spice"
+    fake.write_text(FAKE.read_text() + ".param fake_straight=2p fake_crossed=-1p fake_alternating=0.5p "
+                                        "fake_swing=1 fake_q=0 fake_qb=1\n")
+    found = response.run_sample(5, ["00000000", "11111111", "01010101"], [fake], KIT_ROOT, tmp_path)
+    assert [value for _, value in found] == [0, 0, 0]
+    assert [skew for skew, _ in found] == pytest.approx([-2, 1, -0.5], abs=0.01)
+    assert response.against_sign([found]) == [(0, 0), (0, 2)]
+
+
+def test_sample_with_an_undecided_arbiter(tmp_path):
+    fake = tmp_path / "fake.spice"
+    fake.write_text(FAKE.read_text() + ".param fake_straight=2p fake_crossed=-1p fake_alternating=0.5p "
+                                        "fake_swing=1 fake_q=0.5 fake_qb=0.5\n")
+    found = response.run_sample(5, ["00000000"], [fake], KIT_ROOT, tmp_path)
+    assert found[0][1] is None
+    with pytest.raises(response.BenchError, match="undecided"):
+        response.uniqueness([[found[0][1]], [1]])
+
+
+def test_sample_stops_when_a_rail_never_rises(tmp_path):
+    fake = tmp_path / "fake.spice"
+    fake.write_text(FAKE.read_text() + ".param fake_straight=2p fake_crossed=-1p fake_alternating=0.5p "
+                                        "fake_swing=0.4 fake_q=1 fake_qb=0\n")
+    with pytest.raises(response.BenchError):
+        response.run_sample(5, ["00000000"], [fake], KIT_ROOT, tmp_path)
+
+
+def test_command_needs_two_samples(capsys):
+    assert response.main(["--samples", "1"]) == 2
+    assert "two samples" in capsys.readouterr().err
+
+
+def test_failed_run_names_its_last_words(tmp_path):
+    (tmp_path / "response_3.out").write_text(case("good") + "doAnalyses: TRAN:  Timestep too small\n"
+                                             "simulation(s) aborted\n")
+    words = response.last_words(tmp_path / "response_3.out", 3)
+    assert words.splitlines()[1:] == ["  race 2 skew_ps = 1.755 q = 7.98523E-09 qb = 1.2",
+                                      "  doAnalyses: TRAN:  Timestep too small", "  simulation(s) aborted"]
+    assert response.last_words(tmp_path / "none.out") == ""
