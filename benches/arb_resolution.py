@@ -57,11 +57,10 @@ class BenchError(Exception):
 # DECKS
 def race_circuit(text=None):
     """The title and the circuit of arb_race.sp, everything before its control block."""
-    text = RACE.read_text() if text is None else text
-    title, body = text.split("\n", 1)
-    if body.count("\n.control\n") != 1:
-        raise BenchError(f"{RACE.name}: expected one .control block")
-    return title, body.split("\n.control\n")[0]
+    try:
+        return spice.deck_circuit(RACE.read_text() if text is None else text, RACE.name)
+    except spice.SpiceError as err:
+        raise BenchError(str(err)) from None
 
 
 def header(corner, paths):

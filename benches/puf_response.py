@@ -66,11 +66,10 @@ def challenges():
 # DECK
 def circuit(text=None):
     """(title, circuit) of puf_chain.sp: everything before its control block."""
-    text = DECK.read_text() if text is None else text
-    title, body = text.split("\n", 1)
-    if body.count("\n.control\n") != 1:
-        raise BenchError(f"{DECK.name}: expected one .control block")
-    return title, body.split("\n.control\n")[0]
+    try:
+        return spice.deck_circuit(DECK.read_text() if text is None else text, DECK.name)
+    except spice.SpiceError as err:
+        raise BenchError(str(err)) from None
 
 
 def sample_deck(seed, chosen, paths, kit_root, text=None):

@@ -120,3 +120,11 @@ def subckt(text, cell):
     for words in body:
         nets.update(word.lower() for word in words[1:] if "=" not in word)
     return ports, nets
+
+
+def deck_circuit(text, name="deck"):
+    """(title, circuit) of a deck: its first line, and everything after it up to its one control block."""
+    title, body = text.split("\n", 1)
+    if body.count("\n.control\n") != 1:
+        raise SpiceError(f"{name}: expected one .control block")
+    return title, body.split("\n.control\n")[0]

@@ -76,3 +76,13 @@ def test_subckt_body_skips_comments_and_joins_lines():
     ports, body = spice.subckt_body(text, "cell")
     assert ports == ["a", "y"] and body == [["C1", "a", "0", "2f"]]
 
+
+
+def test_deck_circuit_stops_at_the_control_block():
+    assert spice.deck_circuit("title\nv1 a 0 1\n.control\nrun\n.endc\n.end\n") == ("title", "v1 a 0 1")
+
+
+@pytest.mark.parametrize("text", ["title\nv1 a 0 1\n.end\n", "title\nv1 a 0 1\n.control\n.endc\n.control\n.endc\n"])
+def test_deck_circuit_needs_one_control_block(text):
+    with pytest.raises(spice.SpiceError, match="one .control block"):
+        spice.deck_circuit(text, "t")

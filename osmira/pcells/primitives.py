@@ -67,6 +67,16 @@ class Canvas:
         for layer in ("Metal2", "Metal3"):
             self.rect(layer, x - side, y - half - cap, x + side, y + half + cap)
 
+    def via3(self, x, y):
+        """Via3 centred on (x, y) with vertical Metal3 and Metal4 pads as via2 draws them."""
+        # Via3 and Metal4 take the Vn and Mn values that Via2 and Metal3 take
+        half = self.drc["v1_size"] / 2
+        cap = self.drc["m2_v1_endcap"]
+        side = self.drc["m2_width"] / 2
+        self.rect("Via3", x - half, y - half, x + half, y + half)
+        for layer in ("Metal3", "Metal4"):
+            self.rect(layer, x - side, y - half - cap, x + side, y + half + cap)
+
     def poly_contact(self, x, y):
         """Contact on GatPoly with its poly pad; the caller draws the Metal1."""
         half = self.drc["cnt_size"] / 2 + self.drc["cnt_gat_enc"]

@@ -82,21 +82,10 @@ PAD_WIDTH = 0.48
 PAD_HEIGHT = 0.30                 # Mn.d at this width
 
 
-def via3(canvas, x, y):
-    """Via3 centred on (x, y) with vertical Metal3 and Metal4 pads, as Canvas.via2 draws them."""
-    # Via3 and Metal4 take the Vn and Mn values that Via2 and Metal3 take
-    half = canvas.drc["v1_size"] / 2
-    cap = canvas.drc["m2_v1_endcap"]
-    side = canvas.drc["m2_width"] / 2
-    canvas.rect("Via3", x - half, y - half, x + half, y + half)
-    for layer in ("Metal3", "Metal4"):
-        canvas.rect(layer, x - side, y - half - cap, x + side, y + half + cap)
-
-
 def stack(canvas, x, y, side=-1):
     """Metal2 strap up to Metal4, with a Metal3 pad stretched to one side (-1 left, 1 right) for Mn.d."""
     canvas.via2(x, y)
-    via3(canvas, x, y)
+    canvas.via3(x, y)
     drc = canvas.drc
     m = drc["m2_width"] / 2
     height = drc["v1_size"] + 2 * drc["m2_v1_endcap"]
