@@ -135,7 +135,7 @@ does not fit the core, so ``MACRO_PLACE_HALO`` is 0 0.
 
 The platform's tapcell step cuts the rows around a block, 2.4 um at its sides
 and one CoreSite row above and below, and pdngen draws neither followpins nor
-via stacks over it. The race on the slice's Metal2 and Metal3 therefore gets
+via stacks over it. The race on the slice's Metal2 to Metal4 therefore gets
 no grid via, wherever the TopMetal1 straps run. Its rails would be left
 floating, so ``blocks/demo/rails.tcl`` (``POST_PDN_TCL``) joins each of the
 three Metal1 rails to the ends of the followpins on either side with a Metal1

@@ -1,6 +1,6 @@
 # The slice is a block, so the platform's tapcell step cuts the rows around
 # it and pdngen draws neither followpins nor via stacks over it: the race on
-# its Metal2 and Metal3 stays clear of the grid. Its Metal1 rails are joined
+# its Metal2 to Metal4 stays clear of the grid. Its Metal1 rails are joined
 # to the followpins' ends on Metal1 after pdngen instead.
 
 source [file join [file dirname [info script]] straps.tcl]
