@@ -2,8 +2,8 @@ PYTHON ?= .venv/bin/python
 CELLS = osm_pufsw_2 osm_arb_2 osm_puf8
 # row cells, which have Liberty; the slice osm_puf8 is a block
 LIBERTY_CELLS = osm_pufsw_2 osm_arb_2
-# the slice's datasheet is not written yet (signoff/pending)
-DATASHEET_CELLS = $(LIBERTY_CELLS)
+# the slice's datasheet reads the reports of its benches
+DATASHEET_CELLS = $(LIBERTY_CELLS) osm_puf8
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:

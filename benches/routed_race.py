@@ -1,6 +1,6 @@
-"""Race of the demo block's four routed osm_pufsw_2 stages, on the block's extracted parasitics.
+"""Race of the demo block's four routed osm_pufsw_2 stages into its routed osm_arb_2, on the block's parasitics.
 
-python3 benches/routed_race.py [--spef PATH] [--corner typ,slow] [--netlist PATH]
+python3 benches/routed_race.py [--spef PATH] [--corner typ,slow] [--netlist PATH] [--arbiter PATH]
 """
 import argparse
 import math
@@ -21,8 +21,14 @@ from osmira.char.measure import MeasureError, crossing, read_wrdata, value_at  #
 
 SPEF = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "osm_demo" / "base" / "6_final.spef"
 NETLIST = ROOT / "build" / "extracted" / "osm_pufsw_2.spice"
+ARBITER_NETLIST = ROOT / "build" / "extracted" / "osm_arb_2.spice"
 KIT = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
-CELL, FLOP = "osm_pufsw_2", "sg13g2_dfrbp_1"
+CELL, ARBITER, FLOP = "osm_pufsw_2", "osm_arb_2", "sg13g2_dfrbp_1"
+PORTS = {
+    CELL: {"A", "B", "C", "C_N", "Y_A", "Y_B", "VDD", "VSS"},
+    ARBITER: {"A", "B", "Q", "QB", "VDD", "VSS"},
+    FLOP: {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"},
+}
 STAGES = 4
 CHALLENGES = ("0000", "1111", "0101")      # c0 c1 c2 c3, stage0 first
 VARIANTS = ("routed", "ideal")
@@ -35,8 +41,12 @@ CLOCK_SLEW_PS = 18.6                       # 20 to 80%, the kit's first slew ind
 STOP_NS = {"tt": 1.5, "ss": 2.5}
 STEP_PS = 0.5
 
-# a capture D pin must be below this share of the supply when the clock rises
+# an arbiter input must be below this share of the supply when the clock rises
 LOW_BEFORE = 0.1
+
+# at the end of the run the deciding output must be within this share of the
+# supply from the rail and the other within it from ground
+DECIDED = 0.1
 
 # a coupling listed in both nets' sections may differ by this share
 COUPLING_TOLERANCE = 1e-6
@@ -52,15 +62,20 @@ def race_pins():
     nets = {"race0": {"launch_ff:Q": "O", "stage0:A": "I", "stage0:B": "I"}}
     for stage in range(STAGES):
         for rail in "ab":
-            receiver = f"stage{stage + 1}:{rail.upper()}" if stage + 1 < STAGES else f"cap_{rail}:D"
+            receiver = f"stage{stage + 1}:{rail.upper()}" if stage + 1 < STAGES else f"arb:{rail.upper()}"
             nets[f"race_{rail}{stage + 1}"] = {f"stage{stage}:Y_{rail.upper()}": "O", receiver: "I"}
     return nets
 
 
+def decision_pins():
+    """{net: {pin: direction}} of the arbiter's outputs into the capture flops."""
+    return {"chain_q": {"arb:Q": "O", "cap_q:D": "I"}, "chain_qb": {"arb:QB": "O", "cap_qb:D": "I"}}
+
+
 def check_pins(parasitics):
-    """The race nets of the SPEF, each with exactly the pins of osm_demo.v."""
+    """The race and decision nets of the SPEF, each with exactly the pins of osm_demo.v."""
     nets = {}
-    for name, pins in race_pins().items():
+    for name, pins in (race_pins() | decision_pins()).items():
         try:
             net = parasitics.net(name)
         except spef.SpefError as err:
@@ -95,10 +110,15 @@ def net_of(stage, pin):
 
 
 def earlier(t_a, t_b):
-    """Rail whose edge reaches its capture flop first."""
+    """Rail whose edge reaches the arbiter first."""
     if t_a == t_b:
         return "tie"
     return "A" if t_a < t_b else "B"
+
+
+def expected(first):
+    """Arbiter output that the earlier rail should raise."""
+    return {"A": "Q", "B": "QB"}.get(first, "either")
 
 
 # PARASITICS
@@ -166,10 +186,14 @@ def depth(parents, name):
 
 # DECK
 def ports(text, cell):
+    """Port order of a .subckt, which must have exactly the ports the deck connects."""
     try:
-        return spice.subckt(text, cell)[0]
+        order = spice.subckt(text, cell)[0]
     except spice.SpiceError as err:
         raise BenchError(str(err)) from None
+    if len(order) != len(set(order)) or set(order) != PORTS[cell]:
+        raise BenchError(f"{cell} has ports {' '.join(order)}, not {' '.join(sorted(PORTS[cell]))}")
+    return order
 
 
 def race_network(nets, parasitics, variant):
@@ -222,13 +246,16 @@ def instance(name, cell, port_order, connections):
     return f"x{name} {' '.join(connections[port] for port in port_order)} {cell}"
 
 
-def deck(nets, parasitics, corner, challenge, variant, netlist, kit_netlist):
-    """ngspice deck text and the probe names (clock, cap_a D, cap_b D)."""
+def deck(nets, parasitics, corner, challenge, variant, netlist, arbiter, kit_netlist):
+    """ngspice deck text and the probe names (clock, arb A, arb B, arb Q, arb QB)."""
     if len(challenge) != STAGES or set(challenge) - {"0", "1"}:
         raise BenchError(f"challenge {challenge!r} is not {STAGES} bits")
     vdd = corner.vdd
-    netlist_text, kit_text = Path(netlist).read_text(), Path(kit_netlist).read_text()
-    stage_ports, flop_ports = ports(netlist_text, CELL), ports(kit_text, FLOP)
+    try:
+        texts = [Path(path).read_text() for path in (netlist, arbiter, kit_netlist)]
+    except OSError as err:
+        raise BenchError(str(err)) from None
+    stage_ports, arbiter_ports, flop_ports = (ports(text, cell) for text, cell in zip(texts, (CELL, ARBITER, FLOP)))
     network, pins = race_network(nets, parasitics, variant)
 
     def pin(name):
@@ -241,6 +268,7 @@ def deck(nets, parasitics, corner, challenge, variant, netlist, kit_netlist):
         f"routed race {challenge} {corner.name} {variant}, written by benches/routed_race.py",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".include {Path(netlist).resolve()}",
+        f".include {Path(arbiter).resolve()}",
         f".include {Path(kit_netlist).resolve()}",
         f".temp {corner.temp}",
         f"vvdd vdd 0 {vdd}",
@@ -259,10 +287,10 @@ def deck(nets, parasitics, corner, challenge, variant, netlist, kit_netlist):
                                                           "CLK": "clk", "D": "vdd", "RESET_B": "rst",
                                                           "VDD": "vdd", "VSS": "vss"}))
     # the capture clocks stay low, so each D pin is only the master latch's input load
-    for rail in "ab":
-        lines.append(instance(f"cap_{rail}", FLOP, flop_ports, {"Q": f"cap_{rail}_q", "Q_N": f"cap_{rail}_qn",
-                                                                "CLK": "vss", "D": pin(f"cap_{rail}:D"),
-                                                                "RESET_B": "rst", "VDD": "vdd", "VSS": "vss"}))
+    for flop in ("cap_q", "cap_qb"):
+        lines.append(instance(flop, FLOP, flop_ports, {"Q": f"{flop}_q", "Q_N": f"{flop}_qn", "CLK": "vss",
+                                                       "D": pin(f"{flop}:D"), "RESET_B": "rst", "VDD": "vdd",
+                                                       "VSS": "vss"}))
 
     # STAGES
     for stage in range(STAGES):
@@ -270,10 +298,14 @@ def deck(nets, parasitics, corner, challenge, variant, netlist, kit_netlist):
         connections.update({"C": f"c{stage}", "C_N": f"cn{stage}", "VDD": "vdd", "VSS": "vss"})
         lines.append(instance(f"stage{stage}", CELL, stage_ports, connections))
 
-    # RACE NETS
+    # ARBITER
+    connections = {port: pin(f"arb:{port}") for port in ("A", "B", "Q", "QB")}
+    lines.append(instance("arb", ARBITER, arbiter_ports, connections | {"VDD": "vdd", "VSS": "vss"}))
+
+    # RACE AND DECISION NETS
     lines += network
 
-    probes = ["v(clk)", f"v({pin('cap_a:D')})", f"v({pin('cap_b:D')})"]
+    probes = ["v(clk)", *(f"v({pin(f'arb:{port}')})" for port in ("A", "B", "Q", "QB"))]
     name = f"race_{challenge}_{corner.name}_{variant}"
     lines += [
         ".control",
@@ -289,36 +321,58 @@ def deck(nets, parasitics, corner, challenge, variant, netlist, kit_netlist):
     return "\n".join(lines) + "\n", probes
 
 
-def arrivals(text, probes, vdd, label):
-    """(t_a, t_b) in seconds from the launch clock's 50% to each capture D pin's first 50% rise."""
+def waves(text, probes, label):
     try:
-        waves = read_wrdata(text, probes, label)
+        return read_wrdata(text, probes, label)
     except MeasureError as err:
         raise BenchError(str(err)) from None
+
+
+def arrivals(found, probes, vdd, label):
+    """(t_a, t_b) in seconds from the launch clock's 50% to the first 50% rise at arb A and arb B."""
     level = DELAY_LEVEL * vdd
-    clock = crossing(waves.time, waves[probes[0]], level, True, 0.0)
+    clock = crossing(found.time, found[probes[0]], level, True, 0.0)
     if clock is None:
         raise BenchError(f"{label}: the launch clock never rises")
-    found = []
-    for probe in probes[1:]:
-        if value_at(waves.time, waves[probe], clock) >= LOW_BEFORE * vdd:
+    times = []
+    for probe in probes[1:3]:
+        if value_at(found.time, found[probe], clock) >= LOW_BEFORE * vdd:
             raise BenchError(f"{label}: {probe} is not low when the clock rises")
-        at = crossing(waves.time, waves[probe], level, True, clock)
+        at = crossing(found.time, found[probe], level, True, clock)
         if at is None:
             raise BenchError(f"{label}: {probe} never rises through {DELAY_LEVEL:.0%}")
-        found.append(at - clock)
-    return tuple(found)
+        times.append(at - clock)
+    return tuple(times)
 
 
-def simulate(nets, parasitics, corner, challenge, variant, netlist, kit_netlist, folder):
-    text, probes = deck(nets, parasitics, corner, challenge, variant, netlist, kit_netlist)
+def decision(found, probes, vdd):
+    """'Q' or 'QB', whichever stands high with the other low at the end of the run, else 'undecided'."""
+    q, qb = (found[probe][-1] for probe in probes[3:5])
+
+    def high(volts):
+        return volts >= (1 - DECIDED) * vdd
+
+    def low(volts):
+        return volts <= DECIDED * vdd
+
+    if high(q) and low(qb):
+        return "Q"
+    if high(qb) and low(q):
+        return "QB"
+    return "undecided"
+
+
+def simulate(nets, parasitics, corner, challenge, variant, netlist, arbiter, kit_netlist, folder):
+    """(t_a, t_b, decision) of one deck."""
+    text, probes = deck(nets, parasitics, corner, challenge, variant, netlist, arbiter, kit_netlist)
     name = f"race_{challenge}_{corner.name}_{variant}"
     try:
         spice.run(text, name, folder)
         data = (Path(folder) / f"{name}.txt").read_text()
     except (spice.SpiceError, OSError) as err:
         raise BenchError(str(err)) from None
-    return arrivals(data, probes, corner.vdd, name)
+    found = waves(data, probes, name)
+    return (*arrivals(found, probes, corner.vdd, name), decision(found, probes, corner.vdd))
 
 
 # HAND CALCULATION
@@ -334,13 +388,25 @@ def arc(cell, output, related):
         raise BenchError(str(err)) from None
 
 
-def hand(nets, corner, challenge, variant, stage_lib, flop_lib):
+def receiver_caps(library):
+    """{instance:pin: farads} of every receiver on the race nets, from the Liberty file of our cells."""
+    groups = {"stage": libread.cell(library, CELL), "arb": libread.cell(library, ARBITER)}
+    caps = {}
+    for pins in race_pins().values():
+        for name, direction in pins.items():
+            if direction == "I":
+                owner, port = name.split(":")
+                caps[name] = libread.rise_capacitance(groups[owner.rstrip("0123456789")], port)
+    return caps
+
+
+def hand(nets, corner, challenge, variant, library, flop_lib):
     """(t_a, t_b) in seconds from Liberty tables along each path, plus Elmore delays of the routed wires."""
-    cell, flop = libread.cell(stage_lib, CELL), libread.cell(flop_lib, FLOP)
-    pin_caps = {pin: libread.rise_capacitance(group, pin) for group, pin in ((cell, "A"), (cell, "B"), (flop, "D"))}
+    cell, flop = libread.cell(library, CELL), libread.cell(flop_lib, FLOP)
+    pin_caps = receiver_caps(library)
 
     def receivers(net):
-        return {pin.name: pin_caps[pin.name.split(":")[1]] for pin in net.pins if pin.direction == "I"}
+        return {pin.name: pin_caps[pin.name] for pin in net.pins if pin.direction == "I"}
 
     def load(net):
         wire = net.total if variant == "routed" else 0.0
@@ -369,11 +435,12 @@ def hand(nets, corner, challenge, variant, stage_lib, flop_lib):
 
 
 # RUN
-def measure(spef_path, corners, netlist, kit_root, challenges=CHALLENGES):
+def measure(spef_path, corners, netlist, kit_root, challenges=CHALLENGES, arbiter=ARBITER_NETLIST):
     """Rows of the table and the SPEF read, for each corner and challenge."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"no netlist {netlist}; run signoff extract signoff/osmira.toml {CELL}")
+    netlist, arbiter = Path(netlist), Path(arbiter)
+    for path, cell in ((netlist, CELL), (arbiter, ARBITER)):
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}; run signoff extract signoff/osmira.toml {cell}")
     kit_netlist = Path(kit_root) / KIT / "spice" / "sg13g2_stdcell.spice"
     if not kit_netlist.is_file():
         raise BenchError(f"no kit netlist {kit_netlist}")
@@ -384,16 +451,16 @@ def measure(spef_path, corners, netlist, kit_root, challenges=CHALLENGES):
     nets = check_pins(parasitics)
     hands = {}
     for corner in corners:
-        stage_lib = ROOT / "lib" / f"{corner.library}.lib"
+        library = ROOT / "lib" / f"{corner.library}.lib"
         flop_lib = Path(kit_root) / KIT / "lib" / f"{corner.library.replace('osmira', 'sg13g2_stdcell')}.lib"
         for challenge in challenges:
             for variant in VARIANTS:
-                hands[(corner, challenge, variant)] = hand(nets, corner, challenge, variant, stage_lib, flop_lib)
+                hands[(corner, challenge, variant)] = hand(nets, corner, challenge, variant, library, flop_lib)
     points = list(hands)
     with tempfile.TemporaryDirectory(prefix="routed_race-") as folder:
         with ThreadPoolExecutor(WORKERS) as pool:
-            times = list(pool.map(lambda point: simulate(nets, parasitics, *point, netlist, kit_netlist, folder),
-                                  points))
+            times = list(pool.map(lambda point: simulate(nets, parasitics, *point, netlist, arbiter, kit_netlist,
+                                                         folder), points))
     found = dict(zip(points, times))
     rows = []
     for corner in corners:
@@ -404,7 +471,7 @@ def measure(spef_path, corners, netlist, kit_root, challenges=CHALLENGES):
 
 
 def row(corner, challenge, routed, ideal, hand_routed, hand_ideal):
-    """One line of the table, in ps."""
+    """One line of the table, in ps; routed and ideal are (t_a, t_b, decision)."""
     values = {"t_a": routed[0], "t_b": routed[1], "routed": routed[0] - routed[1], "ideal": ideal[0] - ideal[1],
               "hand_t_a": hand_routed[0], "hand_t_b": hand_routed[1]}
     values["adds"] = values["routed"] - values["ideal"]
@@ -412,7 +479,18 @@ def row(corner, challenge, routed, ideal, hand_routed, hand_ideal):
     values = {key: value * 1e12 for key, value in values.items()}
     if not all(math.isfinite(value) for value in values.values()):
         raise BenchError(f"{corner.name} {challenge}: a figure is not finite")
-    return {"corner": corner.name, "challenge": challenge, "first": earlier(routed[0], routed[1]), **values}
+    return {"corner": corner.name, "challenge": challenge, "first": earlier(routed[0], routed[1]), **values,
+            "decision": routed[2], "ideal_decision": ideal[2]}
+
+
+def stray(line):
+    """A note if the routed arbiter did not raise the output of the earlier rail, else None."""
+    if line["decision"] == "undecided":
+        return f"{line['corner']} {line['challenge']}: the routed arbiter is undecided at the end of the run"
+    if line["first"] != "tie" and line["decision"] != expected(line["first"]):
+        return (f"{line['corner']} {line['challenge']}: rail {line['first']} is first but the routed arbiter "
+                f"raised {line['decision']}")
+    return None
 
 
 def shown(path):
@@ -426,6 +504,7 @@ def main(argv=None):
     parser.add_argument("--spef", default=str(SPEF))
     parser.add_argument("--corner", default="typ,slow")
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--arbiter", default=str(ARBITER_NETLIST))
     args = parser.parse_args(argv)
     try:
         corners = [CORNERS[name] for name in args.corner.split(",")]
@@ -437,22 +516,32 @@ def main(argv=None):
         print("routed_race: PDK_ROOT is not set", file=sys.stderr)
         return 2
     try:
-        rows, parasitics = measure(args.spef, corners, args.netlist, kit_root)
+        rows, parasitics = measure(args.spef, corners, args.netlist, kit_root, arbiter=args.arbiter)
     except (BenchError, libread.LibertyError) as err:
         print(f"routed_race: {err}", file=sys.stderr)
         return 2
 
     print("challenge bits are c0 c1 c2 c3, stage0 first, and C = 1 crosses")
-    print("t_a, t_b: launch clock 50% to the 50% rise at cap_a D and cap_b D, routed")
-    print("difference = t_a - t_b, so a negative difference means rail A arrives first")
+    print("t_a, t_b: launch clock 50% to the 50% rise at arb A and arb B, routed")
+    print("difference = t_a - t_b, so a negative difference means rail A arrives first and should give Q")
     print("hand: Liberty delay and slew tables along each path with the SPEF loads, plus Elmore wire delays")
+    print(f"decision: Q or QB within {DECIDED:.0%} of the supply and the other within {DECIDED:.0%} of ground "
+          "at the end of the run, else undecided")
     for corner in corners:
         print(f"\ncorner {corner.name} ({corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C)")
-        print("challenge  t_a (ps)  t_b (ps)  routed (ps)  ideal (ps)  routing adds (ps)  hand adds (ps)  first")
+        print("challenge  t_a (ps)  t_b (ps)  routed (ps)  ideal (ps)  routing adds (ps)  hand adds (ps)  first  "
+              "routed decides  ideal decides")
         for line in (line for line in rows if line["corner"] == corner.name):
             print(f"{line['challenge']:9}  {line['t_a']:8.2f}  {line['t_b']:8.2f}  {line['routed']:+11.3f}  "
-                  f"{line['ideal']:+10.3f}  {line['adds']:+17.3f}  {line['hand_adds']:+14.3f}  {line['first']}")
-    print(f"\nspef: {shown(args.spef)}")
+                  f"{line['ideal']:+10.3f}  {line['adds']:+17.3f}  {line['hand_adds']:+14.3f}  {line['first']:5}  "
+                  f"{line['decision']:14}  {line['ideal_decision']}")
+    notes = [note for note in map(stray, rows) if note]
+    print()
+    for note in notes:
+        print(f"note: {note}")
+    if not notes:
+        print("every routed decision follows the earlier rail")
+    print(f"spef: {shown(args.spef)}")
     print(f"*DESIGN {parasitics.design}")
     print(f"*DATE {parasitics.date}")
     print(f"command: {shlex.join(['python3', 'benches/routed_race.py', *argv])}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Two cells exist today, osm_pufsw_2 and osm_arb_2, and ``signoff run signoff/osmira.toml`` passes their DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow. The demo block routes osm_pufsw_2 with kit flops and passes DRC and LVS. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
+The architecture has had two reviews, and the tables below give each case, the change made for it and what covers it now. Two cells exist today, osm_pufsw_2 and osm_arb_2, and ``signoff run signoff/osmira.toml`` passes their DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs at typ and slow. The slice osm_puf8 passes DRC, LVS, extraction and LEF, and the demo block, which routes the slice, four osm_pufsw_2 stages and an osm_arb_2 with kit flops, passes DRC and LVS. No other cell is drawn, so a case covered only by a pending row (a key in signoff/pending) has no check yet.
 
 First review
 ------------
@@ -26,7 +26,7 @@ Severity is as the first review rated it.
      - PUF stages joined by routed nets. At about 0.17 fF/um and 3 ps/fF, 2 um of route difference uses a stage's whole 1 ps, so responses follow the router and repeat from die to die.
      - high
      - Eight stages and the arbiter abut in the slice osm_puf8, with drawn, mirrored wires of equal length, placed as one instance.
-     - Routed race of the demo block on its extracted parasitics (``python3 benches/routed_race.py``, note Demo block): routing alone puts rail B 15.1 ps behind rail A at typ and 23.3 ps at slow on the all-straight challenge, 4.4 and 2.1 ps on the all-crossed and alternating ones at typ. A Liberty walk of the same paths agrees within 4%. tests/test_routed_race.py. The slice osm_puf8 abuts the eight stages and the arbiter with drawn Metal4 wires of one cell width, balanced to within 0.0012 fF a position in extraction (note Layout, osm_puf8), and one launch pin on a drawn symmetric fork. Spec row puf_chain on the slice's extraction (benches/puf_chain.sp, ``signoff sim signoff/osmira.toml puf_chain``): worst 0.264 ps at typ and 0.368 ps at slow, all-straight, against 33.1 ps and 52.8 ps for the block's four routed stages printed beside it. Pending: ``todo:block:osm_puf8`` (challenge drivers, no routing blockage over the slice).
+     - Routed race of the demo block on its extracted parasitics, into its routed osm_arb_2 (``python3 benches/routed_race.py``, note Demo block): routing alone puts rail B 10.5 ps behind rail A at typ and 16.2 ps at slow on the all-straight challenge, and rail A 6.7 and 17.1 ps behind B on the all-crossed and alternating ones at typ, and the routed arbiter follows the earlier rail in every case. A Liberty walk of the same paths agrees within 7%. tests/test_routed_race.py. The slice osm_puf8 abuts the eight stages and the arbiter with drawn Metal4 wires of one cell width, balanced to within 0.0012 fF a position in extraction (note Layout, osm_puf8), and one launch pin on a drawn symmetric fork. Spec row puf_chain on the slice's extraction (benches/puf_chain.sp, ``signoff sim signoff/osmira.toml puf_chain``): worst 0.264 ps at typ and 0.368 ps at slow, all-straight, against 10.5 ps and 16.1 ps (all-straight) and 17.1 and 27.2 ps (alternating) for the block's four routed stages into its routed arbiter, printed beside it (reports/puf_chain.txt). The slice's LEF obstructs Metal1 to Metal5 but at its pins' edge shapes, so no routed wire of the block crosses it below TopMetal1, and each of its challenge lines has an sg13g2_inv_4 driver (note Demo block).
    * - 3
      - Offsets as large as the random signal. 1 ps a stage and 1 ps at the arbiter give 9 ps against about 4.4 ps of mismatch sigma over eight stages, so most chips answer alike. arb_race at 5 ps skew tested outside the band of most real races.
      - high
@@ -151,7 +151,7 @@ The architecture asks for the two racing halves to be mirror images about the VD
      - The platform's power grid drops via stacks from Metal1 rails to its straps. Where a strap crosses the cell, a stack on the VDD rail meets the challenge crossing or a data strap.
      - low
      - After detailed placement, ``blocks/demo/straps.tcl`` moves each cell with Metal2 or higher shapes along its row until no grid via lies within 0.21 um of them, and makes it FIRM.
-     - tests/test_straps.py. In a copy of the flow with stage0 placed under the VDD strap, routed failed (C, C_N and race0 on VDD in LVS, two M2.b markers); with the hook stage0 moved 2.4 um and routed passed (note Demo block). Routed in ``signoff run`` on osm_demo. The slice's own crossings are noted in pending ``todo:block:osm_puf8``.
+     - tests/test_straps.py. In a copy of the flow with stage0 placed under the VDD strap, routed failed (C, C_N and race0 on VDD in LVS, two M2.b markers); with the hook stage0 moved 2.4 um and routed passed (note Demo block). Routed in ``signoff run`` on osm_demo. The slice lies on no grid via, and its LEF obstructs Metal1 to Metal5 but at its pins' edge shapes, so no routed wire of the block crosses it below TopMetal1 (note Demo block, The slice). The one TopMetal1 strap above it is not extracted.
    * - 7
      - A data input launched alone couples into the other rail's node through the node-to-drive Metal1 over its gate (0.139 fF against 0.027 fF), so a straight and a crossed path timed one at a time differed by 0.48 ps.
      - low
@@ -180,8 +180,8 @@ The rail study (note Sizing, Rail study) proposed to retire the ratioed hold: a 
    * - 2
      - Both rails share C and C_N, so one rail's node swing couples into the other through them. With C and C_N driven by an inv_1-sized output (as sg13g2_sdfrbp_1's Q and Q_N) and 5 fF, skew out over in was 1.035 a stage and 1.273 over eight; with an inv_4 driver it was 0.999 and 0.990. Ideal sources hide it.
      - high
-     - Open. Each stage's C and C_N need a strong driver in the slice, and the benches must drive them through it.
-     - Pending: ``todo:bench:pufsw_skew``, ``todo:block:osm_puf8``.
+     - Partly held. In the demo block each of the slice's C and C_N lines has its own sg13g2_inv_4 over 0.51 to 3.36 fF of routed wire, do-not-touch so that the resizer keeps it (note Demo block, The slice). No bench drives the stages through it yet.
+     - ``make demo-bench`` (the drivers' logic, and a fault with one driver fed from the wrong flop output on a copy). Pending: ``todo:bench:pufsw_skew``.
    * - 3
      - The energy goal means two things. Launch alone, the branch form at 0.9 um pull-ups took 0.93 of the kit chain; launch plus return took 1.065.
      - medium

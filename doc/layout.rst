@@ -310,3 +310,12 @@ Y_B0).
      - supply
      - Metal1 rails, VSS at both outer rails
      - left and right
+
+The slice's LEF is an abstract for a block, not a cell. Beside the drawn metal
+of its inner nets it obstructs Metal1 to Metal5 over the whole outline, cut
+back by Mn.b (0.21 um) around each pin shape that reaches the edge, so a
+router reaches the pins above from outside and runs no wire over or through
+the slice. ``osmira/lef.py`` (``shields``) writes the obstruction for the
+layers that the cell table names, and ``tests/test_lef.py`` covers a pin at
+the edge, a pin one grid step short of it, a layer the pin does not use and a
+layer that cannot be shielded.

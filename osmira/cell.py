@@ -42,6 +42,7 @@ class Cell:
     directions: Callable           # parameter values -> {pin: LEF direction}
     checks: dict = field(default_factory=dict)     # parameter: check of its string value
     site: str | None = "osm_dh"                     # None for a block
+    shields: tuple = ()                             # layers the LEF keeps routing off the outline
 
 
 # CELLS
@@ -76,7 +77,8 @@ CELLS = {
         lambda values: puf8_circuit.osm_puf8(),
         lambda name, values, command, delays: verilog.slice_model(name, puf8_circuit.STAGES, command),
         puf8_directions,
-        site=None),
+        site=None,
+        shields=("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")),
 }
 
 
@@ -93,7 +95,8 @@ def views(name, parameters, command):
     layout, top, values = draw(name, parameters)
     cell = CELLS[name]
     return layout, {
-        f"lef/{name}.lef": lef.cell_lef(layout, top, cell.site, cell.directions(values), command),
+        f"lef/{name}.lef": lef.cell_lef(layout, top, cell.site, cell.directions(values), command,
+                                          shields=cell.shields),
         "lef/osmira_sites.lef": lef.sites(SITES_COMMAND),
         f"cells/{name}.spice": cell.circuit(values).spice(command),
         f"verilog/{name}.v": cell.model(name, values, command, specify_delays(name) if cell.site else {}),

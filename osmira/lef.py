@@ -4,6 +4,7 @@ from .rules import load
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]   # as LEF lists them
+SHIELDS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]     # layers a block may keep routing off
 CUTS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4")]
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -90,10 +91,25 @@ def rectangles(region):
         yield box
 
 
-def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
+def shield(outline, layer, groups, pins, space):
+    """Obstruction over the whole outline on one layer, cut back by space around each pin shape of that layer
+    that reaches the outline's edge, so that the router can still enter the pin there."""
+    covered = db.Region(outline)
+    inside = db.Region(outline.enlarged(-1, -1))
+    for pin in pins:
+        for polygon in groups.get(pin, {}).get(layer, db.Region()).each():
+            if not inside.covering(db.Region(polygon)).is_empty():
+                continue
+            covered -= db.Region(polygon).sized(space)
+    return covered
+
+
+def macro(layout, cell, site, directions, rules=None, symmetry="X Y", shields=()):
     """LEF MACRO text of a drawn cell; directions maps each pin to INPUT or OUTPUT.
 
-    A cell with no site is written as a block (CLASS BLOCK).
+    A cell with no site is written as a block (CLASS BLOCK). Each layer of
+    shields is obstructed over the whole outline but at its pins' edge
+    access, so that no route of the block passes over the cell on it.
     """
     rules = rules or load()
     outline = _region(layout, cell, rules, "prBoundary").bbox()
@@ -126,15 +142,21 @@ def macro(layout, cell, site, directions, rules=None, symmetry="X Y"):
                     lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines += ["    END", f"  END {pin}"]
 
-    obstruction = {layer: db.Region() for layer in LAYERS}
+    unknown = [layer for layer in shields if layer not in SHIELDS]
+    if unknown:
+        raise LefError(f"{cell.name}: cannot shield {', '.join(unknown)}; layers: {', '.join(SHIELDS)}")
+    order = LAYERS + ["Metal5"]
+    obstruction = {layer: db.Region() for layer in order}
     for name, shapes in groups.items():
         if name in directions or name in POWER:
             continue
         for layer, region in shapes.items():
             obstruction[layer] += region
+    for layer in shields:
+        obstruction[layer] = shield(outline, layer, groups, list(directions), rules.dbu(rules.drc["m2_space"]))
     if any(not r.is_empty() for r in obstruction.values()):
         lines.append("  OBS")
-        for layer in LAYERS:
+        for layer in order:
             if obstruction[layer].is_empty():
                 continue
             lines.append(f"    LAYER {layer} ;")
@@ -172,5 +194,5 @@ def sites(command, rules=None):
     return text + "END LIBRARY\n"
 
 
-def cell_lef(layout, cell, site, directions, command, rules=None):
-    return header(command) + "\n" + macro(layout, cell, site, directions, rules) + "\nEND LIBRARY\n"
+def cell_lef(layout, cell, site, directions, command, rules=None, shields=()):
+    return header(command) + "\n" + macro(layout, cell, site, directions, rules, shields=shields) + "\nEND LIBRARY\n"

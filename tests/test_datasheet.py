@@ -150,3 +150,116 @@ def test_bad_resolution_report_fails(tmp_path, change, message):
 def test_missing_resolution_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.arb_2(report=tmp_path / "none.txt")
+
+
+# SLICE
+def test_slice_area_ratio_by_hand():
+    # 80 sites of 0.48 x 7.56 um against 16 sg13g2_mux2_1 of 4.80 x 3.78 um and sg13g2_dlhq_1 of 8.16 x 3.78 um
+    text = datasheet.puf8()
+    assert f"The ratio is {38.4 * 7.56 / (16 * 4.8 * 3.78 + 8.16 * 3.78):.3f}." in text
+
+
+def test_slice_sheet_reads_the_committed_reports():
+    figures, _ = datasheet.chain_report()
+    responses = datasheet.response_report()
+    energies, _ = datasheet.energy_report()
+    text = datasheet.puf8()
+    assert f"{figures['straight_skew_ps']['slow']:+.3f}" in text
+    assert f"{figures['routed_crossed_skew_ps']['typ']:+.2f}" in text
+    assert f"{responses['uniqueness']:.3f}" in text and f"{responses['sigma']:.2f}" in text
+    assert f"{energies['slow', 'alternating']['evaluation_fj']:.1f}" in text
+
+
+def test_slice_bias_range_takes_the_extremes_in_either_order(tmp_path):
+    text = datasheet.RESPONSE_REPORT.read_text()
+    bias = datasheet.response_report()["bias"]
+    low, high = min(bias, key=bias.get), max(bias, key=bias.get)
+    rows = {low: f"{low:9d}    21  0.700", high: f"{high:9d}     7  0.233"}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].isdigit() and int(words[0]) in rows and words[2] in ("0.700", "0.233"):
+            line = rows[int(words[0])]
+        lines.append(line)
+    path = tmp_path / "response.txt"
+    path.write_text("\n".join(lines) + "\n")
+    swapped = datasheet.response_report(path)["bias"]
+    assert (swapped[low], swapped[high]) == (bias[high], bias[low])
+    assert "0.233 to 0.700" in datasheet.puf8(response=path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.split("\n", 1)[1], "does not say what generated it"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("crossed_skew_ps")),
+     "lacks crossed_skew_ps"),
+    (lambda text: text.replace("straight_skew_ps  ", "straight_skew_ps  x", 1), "cannot read"),
+    (lambda text: "\n".join(" ".join(["crossed_skew_ps", "inf", *line.split()[2:]])
+                            if line.startswith("crossed_skew_ps") else line for line in text.splitlines()),
+     "cannot read"),
+    (lambda text: text.replace("figure ", "figure  typ2 ", 1), "cannot read"),
+    (lambda text: text + "worst_skew_ps 1 2\n", "cannot read"),
+])
+def test_bad_chain_report_fails(tmp_path, change, message):
+    path = tmp_path / "chain.txt"
+    path.write_text(change(datasheet.CHAIN_REPORT.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.chain_report(path)
+
+
+def test_chain_report_without_slow_fails(tmp_path):
+    lines = [" ".join(line.split()[:2]) if not line.startswith("#") else line
+             for line in datasheet.CHAIN_REPORT.read_text().splitlines()]
+    path = tmp_path / "chain.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks a corner"):
+        datasheet.chain_report(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.split("\n", 1)[1], "does not say what generated it"),
+    (lambda text: text.replace("uniqueness from the counts of ones = 0.481466",
+                               "uniqueness from the counts of ones = 0.481468"), "from the counts of ones"),
+    (lambda text: text.replace("uniqueness over 435 pairs", "uniqueness over 434 pairs"), "do not come from"),
+    (lambda text: text.replace("sigma 6.896 ps", "sigma x ps"), "not a number"),
+    (lambda text: text.replace("sigma 6.896 ps", "sigma is 6.896 ps"), "lacks straight"),
+    (lambda text: text[:text.index("challenge  ones  bias")], "lacks"),
+    (lambda text: text + "uniqueness over 435 pairs of samples = 0.5\n", "a second pairs line"),
+])
+def test_bad_response_report_fails(tmp_path, change, message):
+    path = tmp_path / "response.txt"
+    path.write_text(change(datasheet.RESPONSE_REPORT.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.response_report(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.split("\n", 1)[1], "does not say what generated it"),
+    (lambda text: text.replace("held_na", "held_ua", 1), "columns"),
+    (lambda text: "\n".join(line for line in text.splitlines() if " slow " not in line or "crossed" not in line),
+     "lacks slow crossed"),
+    (lambda text: text.replace(" Q\n", " Q x\n", 1), "cannot read"),
+    (lambda text: text + text.splitlines()[-1] + "\n", "cannot read"),
+])
+def test_bad_energy_report_fails(tmp_path, change, message):
+    path = tmp_path / "energy.txt"
+    path.write_text(change(datasheet.ENERGY_REPORT.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.energy_report(path)
+
+
+def test_energy_report_with_a_word_for_a_number_fails(tmp_path):
+    lines = datasheet.ENERGY_REPORT.read_text().splitlines()
+    row = next(k for k, line in enumerate(lines) if line.split()[:2] == ["typ", "straight"])
+    words = lines[row].split()
+    words[5] = "nan"
+    lines[row] = " ".join(words)
+    path = tmp_path / "energy.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.energy_report(path)
+
+
+@pytest.mark.parametrize("report", ["chain", "response", "energy"])
+def test_missing_slice_report_fails(tmp_path, report):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.puf8(**{report: tmp_path / "none.txt"})

@@ -15,7 +15,7 @@ MISMATCH = re.compile(r"^MISMATCH (\S+) = ", re.M)
 # reset, then per challenge the shift of both chains, a launch of each race
 # alone and two traced launches of both
 CHAINS = 4 * 4 + 8 * 6
-LAUNCH = 4 + 4 + (2 + 8 + 16 + 2) + 4 + (5 + 2 + 8 + 16 + 2) + (4 + CHAINS)
+LAUNCH = 4 + 4 + (2 + 8 + 2 + 16 + 2) + 6 + (6 + 2 + 8 + 2 + 16 + 2) + (4 + CHAINS)
 CHECKS = (6 + CHAINS) + 256 * ((2 * 8 + CHAINS) + 2 * LAUNCH + 2 * (LAUNCH + 8 + 16))
 
 

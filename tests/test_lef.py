@@ -123,3 +123,62 @@ def test_pufsw_site_and_size(pufsw):
     assert "  SIZE 4.32 BY 7.56 ;" in pufsw
     assert site["height"] == 7.56
     assert 9 * site["width"] == pytest.approx(4.32)
+
+
+# SHIELDS
+def rects(text, layer):
+    """RECTs of one layer in a LEF section."""
+    match = re.search(rf"LAYER {layer} ;\n((?:\s+RECT .*\n)*)", text)
+    assert match, layer
+    return sorted(tuple(float(value) for value in line.split()[1:5]) for line in match.group(1).splitlines())
+
+
+def area(boxes):
+    return sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in boxes)
+
+
+def shielded(sketch, directions, shields):
+    return macro(sketch.layout, sketch.cell, None, directions, shields=shields)
+
+
+def test_shield_covers_the_outline_where_no_pin_reaches_the_edge():
+    text = shielded(joined(Sketch()), {"X": "INPUT"}, ("Metal2", "Metal5"))
+    obstruction = block(text, "OBS")
+    assert rects(obstruction, "Metal5") == [(0, 0, 2.4, 3.78)]
+    assert rects(obstruction, "Metal2") == [(0, 0, 2.4, 3.78)]
+
+
+def test_shield_is_cut_back_around_a_pin_at_the_edge():
+    # X's Metal2 strap runs up to the top edge; the cut is the strap grown by Mn.b (0.21 um)
+    sketch = joined(Sketch()).box("Metal2", 0.8, 2.5, 1.1, 3.78)
+    obstruction = block(shielded(sketch, {"X": "INPUT"}, ("Metal2",)), "OBS")
+    covered = rects(obstruction, "Metal2")
+    assert area(covered) == pytest.approx(2.4 * 3.78 - (1.1 - 0.8 + 0.42) * (3.78 - 1.0 + 0.21))
+    assert not any(x1 < 1.0 < x2 and y1 < 3.7 < y2 for x1, y1, x2, y2 in covered)
+
+
+def test_shield_covers_a_pin_one_step_short_of_the_edge():
+    sketch = joined(Sketch()).box("Metal2", 0.8, 2.5, 1.1, 3.779)
+    obstruction = block(shielded(sketch, {"X": "INPUT"}, ("Metal2",)), "OBS")
+    assert rects(obstruction, "Metal2") == [(0, 0, 2.4, 3.78)]
+
+
+def test_shield_leaves_other_layers_of_an_edge_pin_alone():
+    sketch = joined(Sketch()).box("Metal2", 0.8, 2.5, 1.1, 3.78)
+    obstruction = block(shielded(sketch, {"X": "INPUT"}, ("Metal3",)), "OBS")
+    assert rects(obstruction, "Metal3") == [(0, 0, 2.4, 3.78)]
+    assert "LAYER Metal2" not in obstruction
+
+
+def test_unknown_shield_layer_fails():
+    with pytest.raises(LefError, match="cannot shield TopMetal1"):
+        shielded(Sketch(), {}, ("TopMetal1",))
+
+
+def test_slice_lef_is_shielded_but_at_its_pins():
+    text = open(cell.ROOT / "lef" / "osm_puf8.lef").read()
+    obstruction = block(text, "OBS")
+    for layer in ("Metal1", "Metal3", "Metal5"):
+        assert rects(obstruction, layer) == [(0, 0, 38.4, 7.56)]
+    # L enters at the top edge on Metal4, and no Metal4 obstruction reaches its edge shape
+    assert not any(x1 < 1.92 < x2 and y2 > 7.26 for x1, y1, x2, y2 in rects(obstruction, "Metal4"))

@@ -293,3 +293,40 @@ def test_command_post_fails_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert chain.main(["--post"]) == 2
     assert "must be set" in capsys.readouterr().err
+
+
+# REPORT
+def routed_rows(straight, crossed, alternating):
+    return {"routed_straight_skew_ps": straight, "routed_crossed_skew_ps": crossed,
+            "routed_alternating_skew_ps": alternating, "routed_worst_skew_ps": max(map(abs, (straight, crossed,
+                                                                                               alternating)))}
+
+
+def test_report_is_read_back_by_the_datasheet(tmp_path, monkeypatch, capsys):
+    from osmira import datasheet
+
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text("* a netlist\n")
+    monkeypatch.setattr(chain, "run", lambda corner, paths, kit_root: chain.read(case("good"), "good"))
+    chains = {"typ": routed_rows(-10.5, 6.7, 17.1), "slow": routed_rows(-16.1, 10.2, 27.2)}
+    monkeypatch.setattr(chain, "routed", lambda corner: chains[corner.name])
+    path = tmp_path / "puf_chain.txt"
+    assert chain.main(["--corner", "typ,slow", "--netlist", str(netlist), "--report", str(path)]) == 0
+    figures, command = datasheet.chain_report(path)
+    assert command == "python3 benches/puf_chain.py"
+    assert figures["arrival_b_alternating_ps"] == {"typ": 948.379, "slow": 948.379}
+    assert figures["routed_straight_skew_ps"] == {"typ": -10.5, "slow": -16.1}
+    assert figures["routed_worst_skew_ps"] == {"typ": 17.1, "slow": 27.2}
+    assert "sha256 " in path.read_text()
+
+
+def test_report_needs_the_routed_chain(tmp_path, monkeypatch, capsys):
+    def no_block(corner):
+        raise chain.NoBlock("no 6_final.spef; make block builds it")
+
+    monkeypatch.setattr(chain, "run", lambda corner, paths, kit_root: chain.read(case("good"), "good"))
+    monkeypatch.setattr(chain, "routed", no_block)
+    path = tmp_path / "puf_chain.txt"
+    assert chain.main(["--corner", "typ", "--report", str(path)]) == 2
+    assert "no report without the routed chain" in capsys.readouterr().err
+    assert not path.exists()

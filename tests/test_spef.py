@@ -20,17 +20,18 @@ def changed(old, new, count=1):
 def test_routed_demo():
     parasitics = spef.read(ROUTED)
     assert parasitics.design == '"osm_demo"'
-    assert len(parasitics.nets) == 34
+    assert len(parasitics.nets) == 85
     assert parasitics.ports["clk"] == "I"
     race0 = parasitics.net("race0")
     assert {pin.name: pin.direction for pin in race0.pins} == {"stage0:A": "I", "stage0:B": "I", "launch_ff:Q": "O"}
     assert race0.driver().cell == "sg13g2_dfrbp_1"
-    assert race0.total == pytest.approx(0.399019e-15)
-    assert ("race0:8", "stage0:B", 20.8272) in race0.resistors
+    assert race0.total == pytest.approx(0.644478e-15)
+    assert ("race0:8", "stage0:B", 21.6148) in race0.resistors
     race_b4 = parasitics.net("race_b4")
-    assert ("race_b4:15", "stage3:C", pytest.approx(0.145623e-15)) in race_b4.coupling
+    assert ("arb:B", "cap_q:D", pytest.approx(0.127293e-15)) in race_b4.coupling
     assert parasitics.owner("stage3:C") == "c3"
-    assert parasitics.owner("race_a4:10") == "race_a4"
+    assert parasitics.owner("race_b3:10") == "race_b3"
+    assert parasitics.owner("arb:A") == "race_a4"
     assert parasitics.owner("nowhere:1") is None
 
 

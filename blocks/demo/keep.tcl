@@ -4,3 +4,9 @@
 foreach net [get_nets {race*}] {
   set_dont_touch $net
 }
+
+# The slice's challenge lines keep their inv_4 drivers and get no buffer:
+# a weak or buffered line lets the race kick C and C_N (skew transfer).
+foreach net [get_nets {puf_c[0-7] puf_cn[0-7]}] {
+  set_dont_touch $net
+}

@@ -1,6 +1,6 @@
-// osm_demo: four routed osm_pufsw_2 stages and the abutted slice osm_puf8, each between kit scan, launch and capture flops.
+// osm_demo: four routed osm_pufsw_2 stages into a routed osm_arb_2, and the abutted slice osm_puf8, each between kit scan, launch and capture flops.
 module osm_demo (clk, rst_n, scan_en, scan_in, puf_scan_in, launch, puf_launch,
-                 scan_out, puf_scan_out, resp_a, resp_b, puf_q, puf_qb);
+                 scan_out, puf_scan_out, resp_q, resp_qb, puf_q, puf_qb);
   input  clk;
   input  rst_n;
   input  scan_en;              // both challenge chains
@@ -10,8 +10,8 @@ module osm_demo (clk, rst_n, scan_en, scan_in, puf_scan_in, launch, puf_launch,
   input  puf_launch;
   output scan_out;
   output puf_scan_out;
-  output resp_a;
-  output resp_b;
+  output resp_q;
+  output resp_qb;
   output puf_q;
   output puf_qb;
 
@@ -19,6 +19,9 @@ module osm_demo (clk, rst_n, scan_en, scan_in, puf_scan_in, launch, puf_launch,
   wire cn0, cn1, cn2, cn3;
   wire race0;
   wire race_a1, race_b1, race_a2, race_b2, race_a3, race_b3, race_a4, race_b4;
+  wire chain_q, chain_qb;
+  wire puf_bit0, puf_bit1, puf_bit2, puf_bit3, puf_bit4, puf_bit5, puf_bit6, puf_bit7;
+  wire puf_bitn0, puf_bitn1, puf_bitn2, puf_bitn3, puf_bitn4, puf_bitn5, puf_bitn6, puf_bitn7;
   wire puf_c0, puf_c1, puf_c2, puf_c3, puf_c4, puf_c5, puf_c6, puf_c7;
   wire puf_cn0, puf_cn1, puf_cn2, puf_cn3, puf_cn4, puf_cn5, puf_cn6, puf_cn7;
   wire race_puf;
@@ -40,20 +43,41 @@ module osm_demo (clk, rst_n, scan_en, scan_in, puf_scan_in, launch, puf_launch,
   osm_pufsw_2 stage2 (.A(race_a2), .B(race_b2), .C(c2), .C_N(cn2), .Y_A(race_a3), .Y_B(race_b3));
   osm_pufsw_2 stage3 (.A(race_a3), .B(race_b3), .C(c3), .C_N(cn3), .Y_A(race_a4), .Y_B(race_b4));
 
+  // ARBITER (routed, beside the slice's own)
+  osm_arb_2 arb (.A(race_a4), .B(race_b4), .Q(chain_q), .QB(chain_qb));
+
   // CAPTURE
-  sg13g2_dfrbp_1 cap_a (.CLK(clk), .RESET_B(rst_n), .D(race_a4), .Q(resp_a), .Q_N());
-  sg13g2_dfrbp_1 cap_b (.CLK(clk), .RESET_B(rst_n), .D(race_b4), .Q(resp_b), .Q_N());
+  sg13g2_dfrbp_1 cap_q (.CLK(clk), .RESET_B(rst_n), .D(chain_q), .Q(resp_q), .Q_N());
+  sg13g2_dfrbp_1 cap_qb (.CLK(clk), .RESET_B(rst_n), .D(chain_qb), .Q(resp_qb), .Q_N());
 
   // SLICE CHALLENGE SCAN CHAIN
-  sg13g2_sdfrbp_1 puf_chal0 (.CLK(clk), .RESET_B(rst_n), .D(puf_c0), .SCD(puf_scan_in), .SCE(scan_en), .Q(puf_c0), .Q_N(puf_cn0));
-  sg13g2_sdfrbp_1 puf_chal1 (.CLK(clk), .RESET_B(rst_n), .D(puf_c1), .SCD(puf_c0), .SCE(scan_en), .Q(puf_c1), .Q_N(puf_cn1));
-  sg13g2_sdfrbp_1 puf_chal2 (.CLK(clk), .RESET_B(rst_n), .D(puf_c2), .SCD(puf_c1), .SCE(scan_en), .Q(puf_c2), .Q_N(puf_cn2));
-  sg13g2_sdfrbp_1 puf_chal3 (.CLK(clk), .RESET_B(rst_n), .D(puf_c3), .SCD(puf_c2), .SCE(scan_en), .Q(puf_c3), .Q_N(puf_cn3));
-  sg13g2_sdfrbp_1 puf_chal4 (.CLK(clk), .RESET_B(rst_n), .D(puf_c4), .SCD(puf_c3), .SCE(scan_en), .Q(puf_c4), .Q_N(puf_cn4));
-  sg13g2_sdfrbp_1 puf_chal5 (.CLK(clk), .RESET_B(rst_n), .D(puf_c5), .SCD(puf_c4), .SCE(scan_en), .Q(puf_c5), .Q_N(puf_cn5));
-  sg13g2_sdfrbp_1 puf_chal6 (.CLK(clk), .RESET_B(rst_n), .D(puf_c6), .SCD(puf_c5), .SCE(scan_en), .Q(puf_c6), .Q_N(puf_cn6));
-  sg13g2_sdfrbp_1 puf_chal7 (.CLK(clk), .RESET_B(rst_n), .D(puf_c7), .SCD(puf_c6), .SCE(scan_en), .Q(puf_c7), .Q_N(puf_cn7));
-  assign puf_scan_out = puf_c7;
+  sg13g2_sdfrbp_1 puf_chal0 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit0), .SCD(puf_scan_in), .SCE(scan_en), .Q(puf_bit0), .Q_N(puf_bitn0));
+  sg13g2_sdfrbp_1 puf_chal1 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit1), .SCD(puf_bit0), .SCE(scan_en), .Q(puf_bit1), .Q_N(puf_bitn1));
+  sg13g2_sdfrbp_1 puf_chal2 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit2), .SCD(puf_bit1), .SCE(scan_en), .Q(puf_bit2), .Q_N(puf_bitn2));
+  sg13g2_sdfrbp_1 puf_chal3 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit3), .SCD(puf_bit2), .SCE(scan_en), .Q(puf_bit3), .Q_N(puf_bitn3));
+  sg13g2_sdfrbp_1 puf_chal4 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit4), .SCD(puf_bit3), .SCE(scan_en), .Q(puf_bit4), .Q_N(puf_bitn4));
+  sg13g2_sdfrbp_1 puf_chal5 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit5), .SCD(puf_bit4), .SCE(scan_en), .Q(puf_bit5), .Q_N(puf_bitn5));
+  sg13g2_sdfrbp_1 puf_chal6 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit6), .SCD(puf_bit5), .SCE(scan_en), .Q(puf_bit6), .Q_N(puf_bitn6));
+  sg13g2_sdfrbp_1 puf_chal7 (.CLK(clk), .RESET_B(rst_n), .D(puf_bit7), .SCD(puf_bit6), .SCE(scan_en), .Q(puf_bit7), .Q_N(puf_bitn7));
+  assign puf_scan_out = puf_bit7;
+
+  // SLICE CHALLENGE DRIVERS (C from Q_N, C_N from Q, one inv_4 each)
+  sg13g2_inv_4 puf_drv_c0 (.A(puf_bitn0), .Y(puf_c0));
+  sg13g2_inv_4 puf_drv_cn0 (.A(puf_bit0), .Y(puf_cn0));
+  sg13g2_inv_4 puf_drv_c1 (.A(puf_bitn1), .Y(puf_c1));
+  sg13g2_inv_4 puf_drv_cn1 (.A(puf_bit1), .Y(puf_cn1));
+  sg13g2_inv_4 puf_drv_c2 (.A(puf_bitn2), .Y(puf_c2));
+  sg13g2_inv_4 puf_drv_cn2 (.A(puf_bit2), .Y(puf_cn2));
+  sg13g2_inv_4 puf_drv_c3 (.A(puf_bitn3), .Y(puf_c3));
+  sg13g2_inv_4 puf_drv_cn3 (.A(puf_bit3), .Y(puf_cn3));
+  sg13g2_inv_4 puf_drv_c4 (.A(puf_bitn4), .Y(puf_c4));
+  sg13g2_inv_4 puf_drv_cn4 (.A(puf_bit4), .Y(puf_cn4));
+  sg13g2_inv_4 puf_drv_c5 (.A(puf_bitn5), .Y(puf_c5));
+  sg13g2_inv_4 puf_drv_cn5 (.A(puf_bit5), .Y(puf_cn5));
+  sg13g2_inv_4 puf_drv_c6 (.A(puf_bitn6), .Y(puf_c6));
+  sg13g2_inv_4 puf_drv_cn6 (.A(puf_bit6), .Y(puf_cn6));
+  sg13g2_inv_4 puf_drv_c7 (.A(puf_bitn7), .Y(puf_c7));
+  sg13g2_inv_4 puf_drv_cn7 (.A(puf_bit7), .Y(puf_cn7));
 
   // SLICE LAUNCH
   sg13g2_dfrbp_1 puf_launch_ff (.CLK(clk), .RESET_B(rst_n), .D(puf_launch), .Q(race_puf), .Q_N());

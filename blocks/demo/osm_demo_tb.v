@@ -9,7 +9,7 @@ module osm_demo_tb;
   reg  puf_scan_in = 1'b0;
   reg  launch = 1'b0;
   reg  puf_launch = 1'b0;
-  wire scan_out, puf_scan_out, resp_a, resp_b, puf_q, puf_qb;
+  wire scan_out, puf_scan_out, resp_q, resp_qb, puf_q, puf_qb;
 
   reg [3:0] chain = 4'b0000;        // expected chal3..chal0
   reg [7:0] puf_chain = 8'h00;      // expected puf_chal7..puf_chal0
@@ -21,7 +21,7 @@ module osm_demo_tb;
   osm_demo dut (
     .clk(clk), .rst_n(rst_n), .scan_en(scan_en), .scan_in(scan_in), .puf_scan_in(puf_scan_in),
     .launch(launch), .puf_launch(puf_launch), .scan_out(scan_out), .puf_scan_out(puf_scan_out),
-    .resp_a(resp_a), .resp_b(resp_b), .puf_q(puf_q), .puf_qb(puf_qb)
+    .resp_q(resp_q), .resp_qb(resp_qb), .puf_q(puf_q), .puf_qb(puf_qb)
   );
 
   always #5 clk = ~clk;
@@ -127,17 +127,18 @@ module osm_demo_tb;
 
   // LAUNCH
   // routed and slice say which races are launched. want is the stage
-  // outputs expected while launch_ff is high, puf_want the slice's and
-  // decision its {QB, Q} while puf_launch_ff is. race0 and race_puf fall at
-  // the edge that captures the rails and the arbiter, and only the stage
-  // delays of the cell model keep race_a4, race_b4 and the arbiter's inputs
-  // steady past it, so the bench must be compiled with -gspecify. The checks
-  // 50 ps after each edge fail without.
+  // outputs expected while launch_ff is high and decision the routed
+  // arbiter's {QB, Q}; puf_want and puf_decision are the slice's while
+  // puf_launch_ff is high. race0 and race_puf fall at the edge that captures
+  // both arbiters, and only the stage delays of the cell model keep the
+  // arbiters' inputs steady past it, so the bench must be compiled with
+  // -gspecify. The checks 50 ps after each edge fail without.
   task automatic fire(input logic routed, input logic slice, input logic [7:0] want,
-                      input logic [15:0] puf_want, input logic [1:0] decision);
-    logic decided_q, decided_qb;
-    check("resp_a before launch", resp_a, 1'b0);
-    check("resp_b before launch", resp_b, 1'b0);
+                      input logic [1:0] decision, input logic [15:0] puf_want,
+                      input logic [1:0] puf_decision);
+    logic decided_q, decided_qb, chain_q, chain_qb;
+    check("resp_q before launch", resp_q, 1'b0);
+    check("resp_qb before launch", resp_qb, 1'b0);
     check("puf_q before launch", puf_q, 1'b0);
     check("puf_qb before launch", puf_qb, 1'b0);
     launch = routed;
@@ -151,36 +152,45 @@ module osm_demo_tb;
     @(negedge clk);
     check("race0", dut.race0, routed);
     check_race(want);
+    check("chain_q", dut.chain_q, decision[0]);
+    check("chain_qb", dut.chain_qb, decision[1]);
     check("race_puf", dut.race_puf, slice);
     check_puf_race(puf_want);
-    check("arb_q", dut.arb_q, decision[0]);
-    check("arb_qb", dut.arb_qb, decision[1]);
+    check("arb_q", dut.arb_q, puf_decision[0]);
+    check("arb_qb", dut.arb_qb, puf_decision[1]);
     launch = 1'b0;
     puf_launch = 1'b0;
     @(posedge clk);
     #0.05;
     check("race_a4 at capture", dut.race_a4, want[6]);
     check("race_b4 at capture", dut.race_b4, want[7]);
+    chain_q = dut.chain_q;
+    chain_qb = dut.chain_qb;
+    check("chain_q at capture", chain_q, decision[0]);
+    check("chain_qb at capture", chain_qb, decision[1]);
     decided_q = dut.arb_q;
     decided_qb = dut.arb_qb;
-    check("arb_q at capture", decided_q, decision[0]);
-    check("arb_qb at capture", decided_qb, decision[1]);
+    check("arb_q at capture", decided_q, puf_decision[0]);
+    check("arb_qb at capture", decided_qb, puf_decision[1]);
     @(negedge clk);
-    check("resp_a", resp_a, want[6]);
-    check("resp_b", resp_b, want[7]);
+    check("resp_q", resp_q, chain_q);
+    check("resp_qb", resp_qb, chain_qb);
+    check("resp_q xor resp_qb", resp_q ^ resp_qb, routed);
     check("puf_q", puf_q, decided_q);
     check("puf_qb", puf_qb, decided_qb);
     check("puf_q xor puf_qb", puf_q ^ puf_qb, slice);
     check("race0 after launch", dut.race0, 1'b0);
     check_race(8'h00);
+    check("chain_q after launch", dut.chain_q, 1'b0);
+    check("chain_qb after launch", dut.chain_qb, 1'b0);
     check("race_puf after launch", dut.race_puf, 1'b0);
     check_puf_race(16'h0000);
     check("arb_q after launch", dut.arb_q, 1'b0);
     check("arb_qb after launch", dut.arb_qb, 1'b0);
     @(posedge clk);
     @(negedge clk);
-    check("resp_a after launch", resp_a, 1'b0);
-    check("resp_b after launch", resp_b, 1'b0);
+    check("resp_q after launch", resp_q, 1'b0);
+    check("resp_qb after launch", resp_qb, 1'b0);
     check("puf_q after launch", puf_q, 1'b0);
     check("puf_qb after launch", puf_qb, 1'b0);
     check_chain();
@@ -216,7 +226,7 @@ module osm_demo_tb;
   endfunction
 
   // {QB, Q}: a lone edge on A sets the arbiter's latch, and a lone edge on
-  // B finds it cleared.
+  // B finds it cleared. Bits above a chain's last stage are 0.
   function automatic logic [1:0] alone(input logic rail, input logic [7:0] bits);
     alone = rail ^ (^bits[7:1]) ? 2'b10 : 2'b01;
   endfunction
@@ -229,7 +239,8 @@ module osm_demo_tb;
       force dut.race_b1 = 1'b0;
       force dut.puf.Y_B0 = 1'b0;
     end
-    fire(1'b1, 1'b1, trace(rail, challenge), puf_trace(rail, puf_challenge), alone(rail, puf_challenge));
+    fire(1'b1, 1'b1, trace(rail, challenge), alone(rail, {4'b0000, challenge}),
+         puf_trace(rail, puf_challenge), alone(rail, puf_challenge));
     if (rail) begin
       release dut.race_a1;
       release dut.puf.Y_A0;
@@ -244,19 +255,20 @@ module osm_demo_tb;
 
   // SEQUENCE
   // Each race is launched alone once, so that the other one is seen to stay
-  // low. Every stage of the slice model has the same delay for both rails
-  // (the straight and crossed arcs differ by 0.5 ps and round to one 1 ps
-  // step), so in a plain launch both edges reach the arbiter in the same time
-  // step. Its latch model wakes with A and B already high, loads nothing and
-  // keeps the 0 that A low cleared into it, so QB wins every tie.
+  // low. Every stage model has the same delay for both rails (the straight
+  // and crossed arcs differ by 0.5 ps and round to one 1 ps step), so in a
+  // plain launch both edges reach each arbiter in the same time step. The
+  // latch model wakes with A and B already high, loads nothing and keeps the
+  // 0 that A low cleared into it, so QB wins every tie, routed or in the
+  // slice.
   initial begin
     challenge = 4'b0000;
     puf_challenge = 8'h00;
     repeat (2) @(negedge clk);
     check("scan_out in reset", scan_out, 1'b0);
     check("puf_scan_out in reset", puf_scan_out, 1'b0);
-    check("resp_a in reset", resp_a, 1'b0);
-    check("resp_b in reset", resp_b, 1'b0);
+    check("resp_q in reset", resp_q, 1'b0);
+    check("resp_qb in reset", resp_qb, 1'b0);
     check("puf_q in reset", puf_q, 1'b0);
     check("puf_qb in reset", puf_qb, 1'b0);
     check_chain();
@@ -268,8 +280,8 @@ module osm_demo_tb;
       challenge = value % 16;
       puf_challenge = value;
       shift(challenge, puf_challenge);
-      fire(1'b1, 1'b0, 8'hff, 16'h0000, 2'b00);
-      fire(1'b0, 1'b1, 8'h00, 16'hffff, 2'b10);
+      fire(1'b1, 1'b0, 8'hff, 2'b10, 16'h0000, 2'b00);
+      fire(1'b0, 1'b1, 8'h00, 2'b00, 16'hffff, 2'b10);
       fire_on(1'b0);
       fire_on(1'b1);
     end

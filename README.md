@@ -33,7 +33,7 @@ make test
 
 Both create the virtual environment .venv with the package and pytest on first use. Each step prints its wall time. `bash .ci/run` is what CI runs: it installs the Debian packages and then runs `make test`.
 
-Sign-off runs four of our benches: benches/hold_ratio.py (the node of a held rail over every process corner at -40 and 125 C), benches/pufsw_balance.sp (rail and path balance of one stage), benches/arb_race.sp (decisions of osm_arb_2 at 0.5 ps of skew), benches/arb_offset.sp (the skew at which its outputs swap) and benches/puf_chain.sp (the arrival difference at the slice's arbiter, over mismatch too, with the routed chain of the demo block printed beside it by benches/puf_chain.py). The studies below run outside sign-off, each covered by the unit tests:
+Sign-off runs five of our benches: benches/hold_ratio.py (the node of a held rail over every process corner at -40 and 125 C), benches/pufsw_balance.sp (rail and path balance of one stage), benches/arb_race.sp (decisions of osm_arb_2 at 0.5 ps of skew), benches/arb_offset.sp (the skew at which its outputs swap) and benches/puf_chain.sp (the arrival difference at the slice's arbiter, over mismatch too, with the routed chain of the demo block printed beside it by benches/puf_chain.py). The studies below run outside sign-off, each covered by the unit tests:
 
 | command | what it prints |
 | --- | --- |
@@ -44,8 +44,11 @@ Sign-off runs four of our benches: benches/hold_ratio.py (the node of a held rai
 | `python3 benches/rail_study.py` | energy, held current, delay, hold, race coupling and logic of five ways to build the rail (14 minutes) |
 | `python3 benches/rail_energy.py` | launch energy, delay and held current of an eight-stage osm_pufsw_2 chain beside a kit mux chain |
 | `python3 benches/arb_resolution.py` | resolution time of osm_arb_2 against skew, its slope beside a hand calculation, and its offset; writes reports/arb_resolution.txt for the datasheet |
+| `python3 benches/puf_chain.py --report reports/puf_chain.txt` | arrivals and differences of puf_chain at typ and slow, with the routed chain of the demo block beside them; writes the report for the slice's datasheet (4 minutes) |
+| `python3 benches/puf_response.py` | responses of osm_puf8 to 16 challenges on 30 mismatch samples at typ, uniqueness (twice, from the pairs and from the counts of ones) and bias; writes reports/puf_response.txt |
+| `python3 benches/puf8_energy.py` | energy of one evaluation of osm_puf8 (launch and return), its held and idle currents and L's pin capacitance, beside a hand figure; writes reports/puf8_energy.txt |
 
-The demo block in blocks/demo is placed and routed by `make block` (OpenROAD-flow-scripts, into build/block), and sign-off's routed check reads its odb and GDS. `make demo-bench` runs its Icarus testbench, and `make race` (`python3 benches/routed_race.py`) prints the arrival difference of the two routed rails for three challenges from the block's extracted parasitics. The note doc/block.rst describes the block, its flow and its figures.
+The demo block in blocks/demo is placed and routed by `make block` (OpenROAD-flow-scripts, into build/block), and sign-off's routed check reads its odb and GDS. `make demo-bench` runs its Icarus testbench, and `make race` (`python3 benches/routed_race.py`) prints the arrival difference of the two routed rails at the routed arbiter, and its decision, for three challenges from the block's extracted parasitics. The note doc/block.rst describes the block, its flow and its figures.
 
 The extracted benches read build/extracted/CELL.spice, written by `signoff extract signoff/osmira.toml CELL`.
 
