@@ -7,7 +7,7 @@ DATASHEET_CELLS = $(LIBERTY_CELLS) osm_puf8
 
 # Targets run in the order given, because signoff reads what cells writes.
 .NOTPARALLEL:
-.PHONY: all test install unit cells char datasheets views energy block race demo-bench signoff area pending
+.PHONY: all test install unit cells char datasheets figures views energy block race demo-bench signoff area pending
 
 # each step prints its wall time for CI
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) PYTHON=$(PYTHON) || exit 1; \
@@ -19,6 +19,7 @@ all:
 	$(call step,energy)
 	$(call step,char)
 	$(call step,datasheets)
+	$(call step,figures)
 	$(call step,block)
 	$(call step,race)
 	$(call step,signoff)
@@ -31,6 +32,7 @@ test:
 	$(call step,energy)
 	$(call step,char)
 	$(call step,datasheets)
+	$(call step,figures)
 	$(call step,block)
 	$(call step,race)
 	$(call step,signoff)
@@ -48,13 +50,16 @@ install: $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 unit: install
 	$(PYTHON) -m pytest -q tests
 
+# the library LEF is made of the cell LEFs just written
 cells: install
 	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.cell $$cell --out build/; done
+	$(PYTHON) -m osmira.cell --library --out build/
 
-# launch energy of an osm_pufsw_2 chain against kit muxes, one stage at typ
+# launch energy of an osm_pufsw_2 chain against kit muxes, one stage at typ,
+# on extractions of its own
 energy: cells
-	signoff extract signoff/osmira.toml osm_pufsw_2 sg13g2_mux2_1
-	$(PYTHON) benches/rail_energy.py --stages 1 --corner typ
+	signoff extract signoff/osmira.toml osm_pufsw_2 sg13g2_mux2_1 --to build/energy --out build/energy/log
+	$(PYTHON) benches/rail_energy.py --stages 1 --corner typ --extracted build/energy
 
 # CHARACTERISATION
 # Liberty goes to build/lib, and make views commits it; the Verilog specify
@@ -65,17 +70,25 @@ char: cells
 datasheets: install
 	set -e; for cell in $(DATASHEET_CELLS); do $(PYTHON) -m osmira.datasheet $$cell --out build/datasheets; done
 
+# the datasheets' pictures: layouts from the GDS of make cells, the plot from the committed report
+FIGURES = build/datasheets/img
+
+figures: install
+	set -e; for cell in $(CELLS); do $(PYTHON) -m osmira.figures layout $$cell --gds build/gds/$$cell.gds --out $(FIGURES); done
+	$(PYTHON) -m osmira.figures resolution --report reports/arb_resolution.txt --out $(FIGURES)
+
 # COMMITTED VIEWS
 views: install
 	if [ -d build/lib ]; then cp build/lib/*.lib lib/; fi
 	$(MAKE) --no-print-directory cells PYTHON=$(PYTHON)
-	cp build/lef/osmira_sites.lef lef/
+	cp build/lef/osmira_sites.lef build/lef/osmira.lef lef/
 	set -e; for cell in $(CELLS); do \
 		cp build/lef/$$cell.lef lef/; \
 		cp build/cells/$$cell.spice cells/; \
 		cp build/verilog/$$cell.v verilog/; \
 	done
 	set -e; for cell in $(DATASHEET_CELLS); do $(PYTHON) -m osmira.datasheet $$cell --out doc/datasheets; done
+	$(MAKE) --no-print-directory figures PYTHON=$(PYTHON) FIGURES=doc/datasheets/img
 
 # DEMO BLOCK
 # ORFS places and routes blocks/demo from the committed LEF and Liberty and
@@ -92,8 +105,10 @@ block: cells
 	@sed -n '/^Log  *Elapsed/,/^Total/p' $(BLOCK)/flow.out
 
 # arrival difference of the routed rails, from the block's own parasitics
-race: install
-	$(PYTHON) benches/routed_race.py --corner typ,slow
+race: cells
+	signoff extract signoff/osmira.toml osm_pufsw_2 osm_arb_2 --to build/race --out build/race/log
+	$(PYTHON) benches/routed_race.py --corner typ,slow --netlist build/race/osm_pufsw_2.spice \
+		--arbiter build/race/osm_arb_2.spice
 
 # Icarus runs the block's bench on the netlist, our cell model and the kit's
 # flop models. -gspecify is needed: the cell's path delays hold the rails past

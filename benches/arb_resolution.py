@@ -6,6 +6,7 @@ import argparse
 import math
 import re
 import shlex
+import shutil
 import sys
 import tempfile
 import time as clock
@@ -391,6 +392,11 @@ def run(corners, netlists):
     paths = netlist_paths(netlists)
     jobs = [(corner, side) for corner in corners for side in SIDES]
     with tempfile.TemporaryDirectory(prefix="arb_resolution-") as folder:
+        # every deck includes these copies, so an extraction landing mid-run cannot mix two layouts
+        try:
+            paths = {cell: Path(shutil.copy(path, Path(folder) / f"{cell}.spice")) for cell, path in paths.items()}
+        except OSError as err:
+            raise BenchError(str(err)) from None
         with ThreadPoolExecutor(WORKERS) as pool:
             sweeps = list(pool.map(lambda job: sweep(*job, paths, folder), jobs))
             hands = list(pool.map(lambda corner: hand(corner, paths, folder), corners))

@@ -9,7 +9,10 @@ import importlib.util
 import math
 import os
 import shlex
+import subprocess
 import sys
+import tempfile
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,6 +35,7 @@ NAMES = ARRIVALS + SKEWS + (WORST,)
 
 # the routed demo chain's challenges (c0 to c3) that match the slice's three
 ROUTED = {"0000": "straight", "1111": "crossed", "0101": "alternating"}
+ROUTED_CELLS = ("osm_pufsw_2", "osm_arb_2")
 ROUTED_NAMES = tuple(f"routed_{challenge}_skew_ps" for challenge in CHALLENGES) + ("routed_worst_skew_ps",)
 
 # ngspice echoes six significant digits by default
@@ -102,6 +106,20 @@ def worst(figures, names=SKEWS):
     return name, figures[name]
 
 
+def snapshot(paths, folder):
+    """(copies in folder, sha256 of each) of the netlists, each read once."""
+    copies, digests = [], []
+    for index, path in enumerate(paths):
+        try:
+            data = Path(path).read_bytes()
+        except OSError:
+            raise BenchError(f"no netlist {path}; run signoff extract signoff/osmira.toml osm_puf8") from None
+        copies.append(Path(folder) / f"netlist{index}.spice")
+        copies[-1].write_bytes(data)
+        digests.append(hashlib.sha256(data).hexdigest())
+    return copies, digests
+
+
 def run(corner, paths, kit_root, extra="", folder=None):
     for path in paths:
         if not Path(path).is_file():
@@ -140,8 +158,27 @@ def routed_figures(rows, corner):
     return found
 
 
-def routed(corner, spef=None, netlist=None, kit_root=None):
-    """The routed demo chain's differences at one corner, from benches/routed_race.py on the block's SPEF."""
+def extract(folder):
+    """(stage, arbiter) netlists extracted by signoff into folder, with its log in folder/log."""
+    folder = Path(folder)
+    command = ["signoff", "extract", "signoff/osmira.toml", *ROUTED_CELLS, "--to", str(folder),
+               "--out", str(folder / "log"), "-j", "1"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as err:
+        raise BenchError(f"signoff extract: {err.strerror}") from None
+    if result.returncode != 0:
+        said = " ".join((result.stdout + result.stderr).split())
+        raise BenchError(f"signoff extract exited {result.returncode}: {said[-400:]}")
+    return tuple(folder / f"{cell}.spice" for cell in ROUTED_CELLS)
+
+
+def routed(corner, spef=None, netlist=None, kit_root=None, arbiter=None, extract_to=None):
+    """The routed demo chain's differences at one corner, from benches/routed_race.py on the block's SPEF.
+
+    With extract_to, the stage and the arbiter are extracted there first and
+    simulated from there, in place of netlist and arbiter.
+    """
     race = routed_race()
     spef = Path(spef or race.SPEF)
     if not spef.is_file():
@@ -149,8 +186,14 @@ def routed(corner, spef=None, netlist=None, kit_root=None):
     kit_root = kit_root or os.environ.get("PDK_ROOT")
     if not kit_root:
         raise BenchError("PDK_ROOT is not set")
+    if extract_to:
+        began = clock.monotonic()
+        netlist, arbiter = extract(extract_to)
+        print(f"puf_chain: {' and '.join(ROUTED_CELLS)} extracted into {extract_to} in "
+              f"{clock.monotonic() - began:.1f} s")
     try:
-        rows, _ = race.measure(spef, [corner], netlist or race.NETLIST, kit_root, tuple(ROUTED))
+        rows, _ = race.measure(spef, [corner], netlist or race.NETLIST, kit_root, tuple(ROUTED),
+                               arbiter or race.ARBITER_NETLIST)
     except (race.BenchError, spice.SpiceError) as err:
         raise BenchError(f"routed race: {err}") from None
     return routed_figures(rows, corner.name)
@@ -163,7 +206,9 @@ def post(environment):
     The routed chain is shown, not judged, so a routed run that cannot be
     made (no block, or a block rebuilt under it) gives a note in place of its
     figures and leaves the slice's figures standing. It is simulated without
-    mismatch, so a mismatch sample gives a note too.
+    mismatch, so a mismatch sample gives a note too. Its stage and arbiter are
+    extracted into the run's own folder, because build/extracted is rewritten
+    by any signoff extract that runs meanwhile.
     """
     folder, name = environment.get("SIGNOFF_DIR"), environment.get("SIGNOFF_CORNER")
     if not folder or not name:
@@ -180,7 +225,7 @@ def post(environment):
         print(f"puf_chain post: sample {environment['SIGNOFF_SEED']} has mismatch, so the routed chain is not run")
         return
     try:
-        found = routed(CORNERS[name])
+        found = routed(CORNERS[name], extract_to=Path(folder) / "routed")
     except BenchError as err:
         print(f"puf_chain post: the routed chain is not shown: {err}")
         return
@@ -208,8 +253,11 @@ def main(argv=None):
         if not kit_root:
             raise BenchError("PDK_ROOT is not set")
         paths = args.netlist or [NETLIST]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda corner: run(corner, paths, kit_root), corners))
+        # the corners simulate copies, so an extraction landing mid-run cannot mix two layouts
+        with tempfile.TemporaryDirectory(prefix="puf_chain-") as folder:
+            copies, digests = snapshot(paths, folder)
+            with ThreadPoolExecutor(WORKERS) as pool:
+                results = list(pool.map(lambda corner: run(corner, copies, kit_root), corners))
         try:
             chains = [routed(corner) for corner in corners]
         except NoBlock as err:
@@ -234,17 +282,16 @@ def main(argv=None):
         if not chains:
             print("puf_chain: no report without the routed chain", file=sys.stderr)
             return 2
-        Path(args.report).write_text(report(corners, results, chains, paths, command))
+        Path(args.report).write_text(report(corners, results, chains, paths, digests, command))
         print(f"wrote {args.report}")
     return 0
 
 
-def report(corners, results, chains, paths, command):
+def report(corners, results, chains, paths, digests, command):
     """The table of main() as a file, each figure under its full name."""
     lines = ["# generated by python3 benches/puf_chain.py, do not edit", f"# command: {command}"]
-    for path in paths:
-        digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
-        lines.append(f"# netlist {routed_race().shown(path)} (sha256 {digest})")
+    for path, digest in zip(paths, digests):
+        lines.append(f"# netlist {routed_race().shown(path)} (sha256 {digest[:16]})")
     lines += [
         "# arrivals from the launch clock's 50% point to each rail's 50% rise at the arbiter's inputs, in ps",
         "# difference = rail A less rail B, so negative means A arrives first",

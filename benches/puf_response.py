@@ -1,6 +1,7 @@
 """Responses of osm_puf8 over mismatch samples at typ: the bit of each challenge, uniqueness and bias.
 
 python3 benches/puf_response.py [--samples 30] [--netlist build/extracted/osm_puf8.spice ...] [--report PATH]
+                                 [--work FOLDER]
 """
 import argparse
 import hashlib
@@ -10,9 +11,9 @@ import os
 import random
 import re
 import shlex
-import shutil
 import statistics
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,7 +26,7 @@ from osmira.char import CORNERS  # noqa: E402
 DECK = ROOT / "benches" / "puf_chain.sp"
 NETLIST = ROOT / "build" / "extracted" / "osm_puf8.spice"
 REPORT = ROOT / "reports" / "puf_response.txt"
-WORK = ROOT / "build" / "puf_response"
+RUNS = ROOT / "build"              # a run without --work makes its own folder here
 KIT_NETLIST = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CORNER = CORNERS["typ"]
 MISMATCH = ".lib cornerMOSlv.lib mos_{process}_mismatch"
@@ -189,7 +190,7 @@ def run_sample(seed, chosen, paths, kit_root, folder):
     try:
         text = spice.run(sample_deck(seed, chosen, paths, kit_root), name, folder)
     except spice.SpiceError as err:
-        raise BenchError(f"{err}{last_words(Path(folder) / f'{name}.out')}") from None
+        raise BenchError(f"{err} (deck and output in {folder}){last_words(Path(folder) / f'{name}.out')}") from None
     return read(text, len(chosen), CORNER.vdd, f"sample {seed}")
 
 
@@ -202,22 +203,31 @@ def last_words(path, count=4):
     return "".join(f"\n  {line}" for line in lines[-count:])
 
 
-def measure(samples, paths, kit_root, folder=WORK):
-    """(challenges, seeds, results, sha256 of each netlist) of the study.
+def run_folder(given=None):
+    """The given folder, which must be empty or new, else a new build/puf_response-* folder."""
+    if given is None:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        return Path(tempfile.mkdtemp(prefix="puf_response-", dir=RUNS))
+    folder = Path(given)
+    if folder.exists() and (not folder.is_dir() or any(folder.iterdir())):
+        raise BenchError(f"{folder} is not an empty folder; --work takes an empty or new one")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def measure(samples, paths, kit_root, folder=None):
+    """(challenges, seeds, results, sha256 of each netlist, run folder) of the study.
 
     The netlists are copied once at the start, because a study takes over an
     hour and an extraction run meanwhile would mix two layouts. The decks and
-    their output stay in folder.
+    their output stay in the run folder (see run_folder).
     """
     for path in paths:
         if not Path(path).is_file():
             raise BenchError(f"no netlist {path}; run signoff extract signoff/osmira.toml osm_puf8")
     chosen = challenges()
     seeds = list(range(FIRST_SEED, FIRST_SEED + samples))
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = run_folder(folder)
     copies, digests = [], []
     for index, path in enumerate(paths):
         data = Path(path).read_bytes()
@@ -226,7 +236,7 @@ def measure(samples, paths, kit_root, folder=WORK):
         digests.append(hashlib.sha256(data).hexdigest())
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda seed: run_sample(seed, chosen, copies, kit_root, folder), seeds))
-    return chosen, seeds, results, digests
+    return chosen, seeds, results, digests, folder
 
 
 def report(chosen, seeds, results, paths, digests, command):
@@ -292,7 +302,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--netlist", action="append", help=f"default: {NETLIST.relative_to(ROOT)}")
     parser.add_argument("--report", default=str(REPORT))
-    parser.add_argument("--work", default=str(WORK), help="folder for the decks and their output, emptied first")
+    parser.add_argument("--work", help="empty or new folder for the decks and their output "
+                                       "(default: a new build/puf_response-* folder)")
     args = parser.parse_args(argv)
     kit_root = os.environ.get("PDK_ROOT")
     if not kit_root:
@@ -304,7 +315,7 @@ def main(argv=None):
     paths = [Path(path) for path in args.netlist or [NETLIST]]
     shown = [path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path for path in paths]
     try:
-        chosen, seeds, results, digests = measure(args.samples, paths, kit_root, args.work)
+        chosen, seeds, results, digests, folder = measure(args.samples, paths, kit_root, args.work)
         lines, decided = report(chosen, seeds, results, shown, digests,
                                 shlex.join(["python3", "benches/puf_response.py", *argv]))
     except BenchError as err:
@@ -312,6 +323,7 @@ def main(argv=None):
         return 2
     Path(args.report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    print(f"decks and output are in {folder}")
     return 0 if decided else 1
 
 

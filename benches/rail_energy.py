@@ -1,6 +1,6 @@
 """Launch energy of an osm_pufsw_2 chain against a chain of two kit sg13g2_mux2_1 a stage.
 
-python3 benches/rail_energy.py [--stages 8] [--corner typ,slow] [--challenge 0,1]
+python3 benches/rail_energy.py [--stages 8] [--corner typ,slow] [--challenge 0,1] [--extracted build/extracted]
 """
 import argparse
 import math
@@ -66,9 +66,6 @@ class Chain:
     @property
     def cell(self):
         return self.cells[0][0]
-
-    def netlist(self):
-        return EXTRACTED / f"{self.cell}.spice"
 
     def receivers(self, role):
         """(cell, pin) of every stage input on the net of role a or b."""
@@ -372,14 +369,14 @@ def liberty_paths(corner, kit_root):
             "sg13g2_mux2_1": Path(kit_root) / KIT / "lib" / f"{kit_library}.lib"}
 
 
-def load_netlists(chains):
-    texts, paths = {}, {}
+def load_netlists(chains, folder=EXTRACTED):
+    texts = {}
     for chain in chains:
-        path = chain.netlist()
+        path = Path(folder) / f"{chain.cell}.spice"
         if not path.is_file():
             raise BenchError(f"no netlist {path}; run signoff extract signoff/osmira.toml {chain.cell}")
-        texts[chain.cell], paths[chain.cell] = path.read_text(), path
-    return texts, paths
+        texts[chain.cell] = path.read_text()
+    return texts
 
 
 def simulate(chain, corner, challenge, stages, netlists, paths, folder):
@@ -394,14 +391,18 @@ def simulate(chain, corner, challenge, stages, netlists, paths, folder):
     return figures(data, operating, corner, challenge, stages, name)
 
 
-def measure(stages, corners, challenges, kit_root, chains=None):
+def measure(stages, corners, challenges, kit_root, chains=None, extracted=EXTRACTED):
     chains = list(CHAINS.values()) if chains is None else chains
-    netlists, paths = load_netlists(chains)
+    netlists = load_netlists(chains, extracted)
     libraries = {corner: liberty_paths(corner, kit_root) for corner in corners}
     cells = {(corner, chain.cell): libread.cell(libraries[corner][chain.cell], chain.cell)
              for corner in corners for chain in chains}
     points = [(chain, corner, challenge) for corner in corners for challenge in challenges for chain in chains]
     with tempfile.TemporaryDirectory(prefix="rail_energy-") as folder:
+        # the decks include copies, so an extraction landing mid-run cannot mix two layouts
+        paths = {cell: Path(folder) / f"{cell}.spice" for cell in netlists}
+        for cell, text in netlists.items():
+            paths[cell].write_text(text)
         with ThreadPoolExecutor(WORKERS) as pool:
             results = list(pool.map(lambda point: simulate(*point, stages, netlists, paths, folder), points))
     rows = []
@@ -452,6 +453,8 @@ def main(argv=None):
     parser.add_argument("--stages", type=int, default=8)
     parser.add_argument("--corner", default="typ,slow")
     parser.add_argument("--challenge", default="0,1", help="C of every stage, 0 straight and 1 crossed")
+    parser.add_argument("--extracted", default=str(EXTRACTED),
+                        help="folder that holds osm_pufsw_2.spice and sg13g2_mux2_1.spice")
     args = parser.parse_args(argv)
     try:
         corners = [CORNERS[name] for name in args.corner.split(",")]
@@ -468,7 +471,7 @@ def main(argv=None):
         return 2
     began = clock.monotonic()
     try:
-        rows = measure(args.stages, corners, challenges, kit_root)
+        rows = measure(args.stages, corners, challenges, kit_root, extracted=args.extracted)
     except (BenchError, libread.LibertyError) as err:
         print(f"rail_energy: {err}", file=sys.stderr)
         return 2

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import shlex
+import shutil
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -458,6 +459,12 @@ def measure(spef_path, corners, netlist, kit_root, challenges=CHALLENGES, arbite
                 hands[(corner, challenge, variant)] = hand(nets, corner, challenge, variant, library, flop_lib)
     points = list(hands)
     with tempfile.TemporaryDirectory(prefix="routed_race-") as folder:
+        # every deck includes these copies, so an extraction landing mid-run cannot mix two layouts
+        try:
+            netlist, arbiter = (shutil.copy(path, Path(folder) / f"{cell}.spice")
+                                for path, cell in ((netlist, CELL), (arbiter, ARBITER)))
+        except OSError as err:
+            raise BenchError(str(err)) from None
         with ThreadPoolExecutor(WORKERS) as pool:
             times = list(pool.map(lambda point: simulate(nets, parasitics, *point, netlist, arbiter, kit_netlist,
                                                          folder), points))

@@ -3,9 +3,13 @@ Characterisation
 
 Liberty for osmira cells comes from our own ngspice runs on the netlist that ``signoff extract`` writes, the same netlist that signoff's logic and arcs checks simulate again. One command characterises one cell at both corners::
 
-    python -m osmira.char osm_arb_2 --corner typ,slow --lib build/lib
+    python -m osmira.char osm_arb_2 --corner typ,slow
 
-It extracts the cell, writes one deck for each case and corner into build/char/CELL/ with a manifest, runs the decks and the constraint searches in parallel (one ngspice thread each, as many at once as ``--jobs``, by default the cores), measures every waveform in Python and keeps the cell's Liberty groups as one fragment a corner (build/char/CELL/typ.lib and slow.lib). Each corner's library, lib/osmira_typ_1p20V_25C.lib and lib/osmira_slow_1p08V_125C.lib, is then written from the fragments of every cell in the table of ``osmira.char`` that has one, in the table's order. A run of one cell therefore replaces only that cell's groups, and a failed run keeps the cell's last fragment. ``make char`` runs every cell in turn into build/lib, and ``make views`` commits the result, then rebuilds the Verilog models, whose specify delays are read from the typical Liberty, and the datasheets (``python -m osmira.datasheet CELL``). signoff's ``rebuilt`` check holds the committed Liberty and datasheets to a fresh build in every CI run.
+It extracts the cell into build/char/CELL/extraction/ (``signoff extract`` with its own ``--to`` and ``--out``, so build/extracted and build/signoff are left to the benches and to signoff), writes one deck for each case and corner into build/char/CELL/ with a manifest, runs the decks and the constraint searches in parallel (one ngspice thread each, as many at once as ``--jobs``, by default the cores this process may run on), measures every waveform in Python and keeps the cell's Liberty groups as one fragment a corner (build/char/CELL/typ.lib and slow.lib).
+
+Each corner's fragment is then merged into that corner's library in the ``--lib`` folder, build/lib by default (osmira_typ_1p20V_25C.lib and osmira_slow_1p08V_125C.lib). The cell's group, with the comment line above it that names the command, is replaced where it stands, and a cell that the library does not hold yet goes in before the first cell that follows it in the table of ``osmira.char``. The header and every other cell stay byte for byte, and a folder with no library starts a new one. ``make char`` runs every cell in turn into build/lib, and ``make views`` commits the result, then rebuilds the Verilog models, whose specify delays are read from the typical Liberty, and the datasheets (``python -m osmira.datasheet CELL``). signoff's ``rebuilt`` check holds the committed Liberty and datasheets to a fresh build in every CI run.
+
+Before any simulation, and again before writing, the command reads every library it is to write and stops with an ``osmira.char:`` message and exit status 1 if one cannot be read, does not parse, holds a cell twice, or has a header (library name, operating conditions, units, thresholds or templates) that differs from what the corner writes. A folder that cannot be written stops it in the same way. The new texts are staged beside their files and only then moved over them, so a failure writes no library of any corner. A library with an older header must be removed, or its header brought up to date, before the cell can be merged into it.
 
 Corners
 -------
@@ -40,7 +44,7 @@ osm_pufsw_2 has eleven cases at each corner:
 - C rising while C_N falls, with A low and B high, and with A high and B low. Both outputs switch. These two cases give the arcs of C and of C_N with their ``when`` conditions.
 - C rising while C_N falls with A and B low. No output switches, and the case gives C's own energy (``when : "!A&!B"``).
 
-C may change while A and B are high. Both outputs should then stand high, and ``python3 benches/challenge_hazard.py`` runs that case over the grid: the largest dip is 0.24% of the supply at typ and 0.30% at slow, both at 18.6 ps and 1 fF. The ratioed rail that osm_pufsw_2 had before the rail study dipped 39% at 96.6 ps and pulsed fully from 329.4 ps, because its tree lost to the precharge during the crossover. The static rail has no precharge to lose to. The PUF still changes its challenge only while the chain is low.
+C may change while A and B are high. Both outputs should then stand high, and ``python3 benches/challenge_hazard.py`` runs that case over the grid and writes reports/challenge_hazard.txt: the largest dip is 0.24% of the supply at typ and 0.30% at slow, both at 18.6 ps and 1 fF. The ratioed rail that osm_pufsw_2 had before the rail study dipped 39% at 96.6 ps and pulsed fully from 329.4 ps, because its tree lost to the precharge during the crossover. The static rail has no precharge to lose to. The PUF still changes its challenge only while the chain is low.
 
 A case's delay and slew tables are those of its slowest side state at each point, as signoff expects of an arc with no ``when``. Energy is the mean of the side states. A leakage deck takes the operating point of all legal states at once, one instance and supply each.
 
@@ -49,7 +53,7 @@ Grid and input slew limit
 
 Slews are 18.6, 96.6, 174, 329.4 and 640.8 ps, the first five index points of the kit's tables. Loads are 1, 6, 23.4, 50 and 100 fF. The output's drive is half that of a kit X1 cell, so max_capacitance is 0.1 pF.
 
-``python3 benches/slew_limit.py`` runs every case at light and heavy load over a finer set of slews at typ and slow and reports the largest slew at which every output gives one clean edge. For the static rail that is 1.263 ns, the kit's sixth index point. The grid and max_transition stay at 640.8 ps, which the ratioed rail needed: there a slow input let the tree and the precharge fight until the rail fired again, and the clean limit was 0.8 ns. Extending the grid to the kit's 1.263 ns point was not run.
+``python3 benches/slew_limit.py`` runs every case at light and heavy load over a finer set of slews at typ and slow and reports the largest slew at which every output gives one clean edge (reports/slew_limit.txt). For the static rail that is 1.263 ns, the kit's sixth index point. The grid and max_transition stay at 640.8 ps, which the ratioed rail needed: there a slow input let the tree and the precharge fight until the rail fired again, and the clean limit was 0.8 ns. Extending the grid to the kit's 1.263 ns point was not run.
 
 Measurement
 -----------
@@ -133,11 +137,17 @@ Arcs
      - tables
      - from
    * - Q
-     - A
+     - A, when ``!B``
      - combinational
      - positive_unate
      - rise and fall
-     - A_b0, and A_b1_won for the fall
+     - A_b0
+   * - Q
+     - A
+     - clear
+     - positive_unate
+     - fall
+     - A_b1_won
    * - Q
      - B
      - falling_edge
@@ -184,6 +194,8 @@ The search at each point follows the second review's case 5:
 - While both ends pass, the window doubles downwards, and while both fail, upwards. After 8 doublings without one passing and one failing end, the command stops with a message naming the point. A window whose low end passes and high end fails also stops it.
 - The window is then halved until it is at most 0.5 ps wide, and the passing end is the table's value.
 
+Q's arc from A through the open latch carries ``when : "!B"`` and is measured with B low alone. A falling A with B high is the latch's clear and has an arc of its own. The two falls differ: 149.5 ps through the open latch against 164.8 ps for the clear at typ, at 96.6 ps slew and 6 fF, and one arc with both cases held the slower, so the open latch read 10% slow. The Verilog specify of A to Q takes each edge's largest over both arcs (rise 123.3 ps from the open latch, fall 164.8 ps from the clear).
+
 A falling A is the latch's clear, which leaves the latch cleared whenever it comes, so no timing of it against B changes what is stored. signoff's liberty check still asks for fall_constraint in both groups, and signoff's arcs check finds no input sequence to simulate them. We write them as zero, the narrowest window that STA can be given, with a comment in the Liberty. A sweep of A's fall from 60 ps before to 60 ps after B's rise on the schematic, at typ and slow with both slews 18.6 ps and with either at 640.8 ps, ended with Q low and QB high every time.
 
 Each table's trials and their verdicts are logged in build/char/osm_arb_2/KIND.CORNER.log, and its decks stay beside it. The waveform of a trial is deleted once it is judged. The extracted cell gives, in ps:
@@ -228,7 +240,7 @@ Netlist option
         print(re.sub('^M', 'X', osm_arb_2().spice('osmira.circuits.arb'), flags=re.M))" > build/arb.spice
     .venv/bin/python -m osmira.char osm_arb_2 --netlist build/arb.spice --lib build/study
 
-The fragment's comment names the netlist. Such a run refuses to write into lib/, because signoff's arcs check simulates the extraction and the committed Liberty must come from it. Without a committed LEF, the area is read from build/lef.
+The fragment's comment names the netlist. Such a run refuses to write into lib/ or build/lib, because signoff's arcs check simulates the extraction, the committed Liberty must come from it, and ``make views`` copies build/lib into lib/. Without a committed LEF, the area is read from build/lef.
 
 Energy against signoff
 ----------------------
@@ -279,3 +291,5 @@ Time
 The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 24 decks in 58.3 s on 8 workers for the static rail (51 s for the ratioed one in the ``char`` step of ``bash .ci/run``), and the ratioed rail's in 169.1 s with ``--jobs 2``, as a 2-core CI machine would run it. Measuring the 550 waveforms takes about 5 s of that. The Liberty written with 2 workers was identical to the committed one.
 
 ``python -m osmira.char osm_arb_2 --corner typ,slow --jobs 2`` ran its 14 decks and 4 constraint tables in 339.3 s on the extracted cell. The searches took 388 trials, 91 for each typical table and 103 for each slow one, at 0.5 to 1.5 s a trial, and they take most of the time because each trial is a run of its own that waits for the one before. A run of osm_pufsw_2 with ``--jobs 2`` on the same machine, which other work shared, took 251.2 s, and its tables were identical to the committed ones.
+
+With the extraction in its own run folder and the Liberty merged into a copy of lib/ that held both cells, the osm_arb_2 run with ``--jobs 2`` took 317.7 s, and both libraries came out byte for byte as they went in.

@@ -240,3 +240,41 @@ The reviewer found these sound:
 - With ideal challenge sources the skew transfer stays 1.000 to 1.012 over eight stages at ss 125 C, ff -40 C, sf 125 C and fs -40 C.
 - Rail and path balance is 0.000 ps in the schematic.
 - The held current of one stage is below the kit mux pair's at tt and at ff, 125 C.
+
+Review of the PUF as a user meets it
+------------------------------------
+
+The PUF's cells and slice were tried as a new user would try them, from a fresh clone and beside the kit in the same runs. The cells held up: the extracted chain's launch energy came out at 0.89 of a kit mux chain in a deck written apart from the project's bench, and the kit latch's figures in the arbiter's datasheet equal the kit's Liberty. The findings are about what a user meets around the cells. None is rated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - failing case
+     - change
+     - covered by
+   * - 1
+     - ``python -m osmira.char osm_arb_2`` wrote into the committed lib/ and dropped osm_pufsw_2 from both Liberty files, because each library was rebuilt from the fragments present under build/char.
+     - The characteriser merges the cell's group into the library it writes, build/lib by default, keeps every other cell byte for byte, checks every library before simulating and stages each write. It extracts into its own run folder, and its workers follow the cores it may use.
+     - tests/test_char_library.py; an osm_arb_2 run into a copy of lib/ left both files byte for byte (note Characterisation).
+   * - 2
+     - Reading lef/*.lef in name order gave ODB-0186, because the site LEF comes after the cells that use it.
+     - lef/osmira.lef holds the osm_dh site and then every macro, written by ``python -m osmira.cell --library``; the demo block reads it, and the README says how a block does.
+     - tests/test_lef.py reads both in OpenROAD (the name order warns, the library LEF does not); signoff ``rebuilt``; routed in ``signoff run``.
+   * - 3
+     - ``osmira.datasheet --out`` at a file ended in a traceback; ``osmira.cell --out D`` with D/lef a file wrote the GDS before it failed; a cell with no parameters listed an empty set in its error.
+     - Both commands write through a scratch file or folder and move in only what was written in full, with a one-line error; the parameter error says the cell takes none.
+     - tests/test_cell.py, tests/test_datasheet.py.
+   * - 4
+     - The arbiter's "A to Q, B low" gave the fall with B high (164.8 against 149.5 ps at typ); sg13g2_dlhq_1's energy left out its D pin's own internal power; osm_pufsw_2's sheet typed bench figures into its text.
+     - Q's arc from A is measured with B low (``when : "!B"``) and the clear has its own arc; the kit latch's energy adds D's own power (the ratio is 0.68 at typ, not 0.84); slew_limit and challenge_hazard write reports that the sheet reads.
+     - signoff liberty, arcs and logic; tests/test_datasheet.py (a same-run deck with B low gives 149.50 ps against 149.49 in the Liberty, and a hand sum of the kit's tables); tests/test_slew_limit.py, tests/test_challenge_hazard.py.
+   * - 5
+     - No datasheet showed a layout or a curve.
+     - ``python -m osmira.figures`` draws each cell's layout from its GDS and the arbiter's resolution time against skew as SVG; each sheet carries its figures.
+     - tests/test_figures.py; signoff ``rebuilt`` on doc/datasheets/img.
+   * - 6
+     - Tests that extract wrote into the shared build/, and puf_chain's post read build/extracted while a concurrent run could rewrite it.
+     - Tests extract into a temporary folder, the post extracts into its own run folder, routed_race, arb_resolution, rail_energy, puf_chain and puf8_energy simulate copies in run folders of their own, puf_response makes a new work folder each run, and ``make energy`` and ``make race`` extract into build/energy and build/race. hold_ratio, pufsw_balance and pufsw_chain, run by hand, still include build/extracted in their decks.
+     - tests/test_puf_chain.py, tests/test_routed_race.py, tests/test_puf_response.py and the fixtures of tests/conftest.py.

@@ -1,5 +1,9 @@
 import argparse
+import contextlib
+import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -28,10 +32,12 @@ def specify_delays(name, liberty=TIMING_LIBERTY):
         return {}
     return verilog.cell_delays(top.one("cell", name))
 
-USAGE = "python -m osmira.cell NAME [--param value ...] --out DIR"
+USAGE = """python -m osmira.cell NAME [--param value ...] --out DIR
+       python -m osmira.cell --library --out DIR"""
 
 # the site LEF is the same whichever cell wrote it
 SITES_COMMAND = "python -m osmira.cell"
+LIBRARY_COMMAND = "python -m osmira.cell --library"
 
 
 @dataclass(frozen=True)
@@ -103,10 +109,88 @@ def views(name, parameters, command):
     }
 
 
+def library_views(out):
+    """The library LEF, made of the cell LEFs already under out."""
+    macros = []
+    for name in CELLS:
+        path = out / "lef" / f"{name}.lef"
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as err:
+            reason = getattr(err, "strerror", None) or err
+            raise lef.LefError(f"can't read {path} ({reason}); python -m osmira.cell {name} writes it")
+        macros.append(lef.macro_of(text, name, path))
+    return {"lef/osmira.lef": lef.library(LIBRARY_COMMAND, macros)}
+
+
+def write(out, views):
+    """Write views {path under out: text or KLayout layout}, all of them or none.
+
+    Every view goes to a scratch folder inside out first, so that the moves
+    into place stay on one filesystem. A file that is replaced keeps a hard
+    link in the scratch folder until the end: on a failure it is put back,
+    and the folders this run made are removed with the scratch folder.
+    """
+    made, kept, placed = [], [], []
+    scratch = None
+    try:
+        for folder in reversed([out, *out.parents]):
+            if not folder.is_dir():
+                folder.mkdir()
+                made.append(folder)
+        scratch = Path(tempfile.mkdtemp(prefix=".osmira.cell-", dir=out))
+
+        # SCRATCH
+        for path, view in views.items():
+            staged = scratch / "new" / path
+            staged.parent.mkdir(parents=True, exist_ok=True)
+            if isinstance(view, str):
+                staged.write_text(view)
+            else:
+                view.write(str(staged))
+
+        # FOLDERS
+        for path in views:
+            for part in reversed(Path(path).parents[:-1]):
+                if not (out / part).is_dir():
+                    (out / part).mkdir()
+                    made.append(out / part)
+
+        # MOVES
+        for path in views:
+            target = out / path
+            if target.is_file():
+                old = scratch / "old" / path
+                old.parent.mkdir(parents=True, exist_ok=True)
+                os.link(target, old)
+                kept.append(path)
+            os.replace(scratch / "new" / path, target)
+            placed.append(path)
+    except BaseException:
+        for path in reversed(placed):
+            with contextlib.suppress(OSError):
+                if path in kept:
+                    os.replace(scratch / "old" / path, out / path)
+                else:
+                    (out / path).unlink()
+        if scratch:
+            shutil.rmtree(scratch, ignore_errors=True)
+        for folder in reversed(made):
+            with contextlib.suppress(OSError):
+                folder.rmdir()
+        raise
+    shutil.rmtree(scratch, ignore_errors=True)
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python -m osmira.cell", usage=USAGE, allow_abbrev=False)
-    parser.add_argument("name")
     parser.add_argument("--out", required=True)
+    if argv[:1] == ["--library"]:
+        parser.add_argument("--library", action="store_true")
+        parser.set_defaults(name=None)
+        return parser.parse_args(argv), {}
+    parser.add_argument("name")
+    parser.set_defaults(library=False)
     if not argv or argv[0].startswith("-") and argv[0] not in ("-h", "--help"):
         parser.error("the cell name comes first")
     known, rest = parser.parse_known_args(argv)
@@ -125,29 +209,29 @@ def parse(argv):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     args, parameters = parse(argv)
-    command = "python -m osmira.cell " + args.name + "".join(
-        f" --{k.replace('_', '-')} {v}" for k, v in parameters.items())
+    out = Path(args.out)
     try:
-        layout, texts = views(args.name, parameters, command)
+        if args.library:
+            written = library_views(out)
+        else:
+            command = "python -m osmira.cell " + args.name + "".join(
+                f" --{k.replace('_', '-')} {v}" for k, v in parameters.items())
+            layout, texts = views(args.name, parameters, command)
+            written = {f"gds/{args.name}.gds": layout} | texts
     except (pcells.ParameterError, lef.LefError, libread.LibertyError) as err:
         print(f"osmira.cell: {err}", file=sys.stderr)
         return 2
 
-    out = Path(args.out)
-    gds = out / "gds" / f"{args.name}.gds"
     try:
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(gds))
-        for path, text in texts.items():
-            target = out / path
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text(text)
+        write(out, written)
     except (OSError, RuntimeError) as err:
         # KLayout reports a GDS it can't write as a RuntimeError
-        print(f"osmira.cell: can't write the views under {out}: {getattr(err, 'strerror', None) or err}",
-              file=sys.stderr)
+        reason = getattr(err, "strerror", None) or err
+        if getattr(err, "filename", None):
+            reason = f"{err.filename}: {reason}"
+        print(f"osmira.cell: can't write the views under {out}: {reason}", file=sys.stderr)
         return 2
-    print(f"{args.name}: {gds} and {len(texts)} views in {out}")
+    print(f"{args.name or 'library'}: {', '.join(written)} in {out}")
     return 0
 
 

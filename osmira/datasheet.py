@@ -1,12 +1,15 @@
 import argparse
 import math
+import os
 import re
 import sys
+import tempfile
+from bisect import bisect_right
 from pathlib import Path
 
 from . import ROOT, libread
 from .area import AreaError, cell_area, kit_area
-from .char import CORNERS
+from .char import CORNERS, SLEWS_NS
 from .rules import RuleError, kit_root
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -61,6 +64,41 @@ def energy_figure(cell, output, related, slew=SLEW_NS):
     raise DatasheetError(f"{cell.name} has no internal power from {related} on {output}")
 
 
+def _row_at(group, slew):
+    """A one-index power table at slew: linear within the index, linear past its ends."""
+    try:
+        index = libread.numbers(group.attributes["index_1"][0])
+        values = libread.numbers(" ".join(group.attributes["values"]))
+    except KeyError as missing:
+        raise DatasheetError(f"{group.kind}: no {missing}") from None
+    if len(index) < 2 or len(values) != len(index) or any(b <= a for a, b in zip(index, index[1:])):
+        raise DatasheetError(f"{group.kind}: index_1 and values do not make one rising row")
+    k = min(max(bisect_right(index, slew) - 1, 0), len(index) - 2)
+    share = (slew - index[k]) / (index[k + 1] - index[k])
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def pin_energy(cell, pin, slew=SLEW_NS):
+    """Rise plus fall energy in fJ of an input pin's own internal_power group with no when, the one that
+    applies in every state that no conditional group names; None if the pin has no such group."""
+    groups = [group for group in cell.one("pin", pin).all("internal_power")
+              if "when" not in group.attributes and "related_pin" not in group.attributes]
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise DatasheetError(f"{cell.name}: {pin} has {len(groups)} internal_power groups with no when")
+    tables = [table for kind in ("rise_power", "fall_power") for table in groups[0].all(kind)]
+    if len(tables) != 2:
+        raise DatasheetError(f"{cell.name}: {pin}'s own internal_power lacks a rise_power or fall_power")
+    return sum(_row_at(table, slew) for table in tables) * 1e3
+
+
+def pin_power_states(cell, pin):
+    """The when of each of an input pin's own internal_power groups."""
+    return [group.attributes.get("when", "") for group in cell.one("pin", pin).all("internal_power")
+            if "related_pin" not in group.attributes]
+
+
 def constraint_figure(cell, pin, related, kind, slew=SLEW_NS):
     """A rising constraint in ps with both pins at one slew."""
     for timing in cell.one("pin", pin).all("timing"):
@@ -82,15 +120,103 @@ def leakage_states(cell):
     return states
 
 
-def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
+# SWITCH STAGE
+SLEW_REPORT = ROOT / "reports" / "slew_limit.txt"
+HAZARD_REPORT = ROOT / "reports" / "challenge_hazard.txt"
+
+
+def slew_limit_report(path=SLEW_REPORT):
+    """{"limit": ns, "largest": ns, "command": ...} from benches/slew_limit.py's report; the limit is checked
+    against the failing points of every slew."""
+    lines = _report_lines(path)
+    failing, limit, header = {}, None, None
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words or line.startswith("#"):
+            continue
+        try:
+            if words[0] == "corner":
+                header = tuple(words)
+                if header != ("corner", "slew_ns", "points", "failing"):
+                    raise DatasheetError(f"{path}:{number}: columns {' '.join(words)}")
+            elif words[0] == "clean_slew_limit_ns" and len(words) == 2 and limit is None:
+                limit = words[1] if words[1] == "none" else number_of(words[1])
+            elif header and len(words) == 4 and (words[0], number_of(words[1])) not in failing:
+                if int(words[2]) < 1 or not 0 <= int(words[3]) <= int(words[2]):
+                    raise ValueError(line)
+                failing[words[0], number_of(words[1])] = int(words[3])
+            else:
+                raise ValueError(line)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: cannot read {line!r}") from None
+    slews = sorted({slew for _, slew in failing})
+    missing = [f"{corner} {slew:g} ns" for corner in KIT_CORNERS for slew in slews if (corner, slew) not in failing]
+    if not slews or missing or limit is None:
+        raise DatasheetError(f"{path}: lacks " + (", ".join(missing) if missing else
+                                                  "clean_slew_limit_ns" if slews else "the table of slews"))
+    bad = [slew for slew in slews if any(count for (_, at), count in failing.items() if at == slew)]
+    clean = [slew for slew in slews if not bad or slew < bad[0]]
+    if limit != (clean[-1] if clean else "none"):
+        raise DatasheetError(f"{path}: clean_slew_limit_ns {limit} does not follow from its failing points")
+    if limit == "none":
+        raise DatasheetError(f"{path}: no clean edge at {slews[0]:g} ns, the least slew tried")
+    return {"limit": limit, "largest": slews[-1], "command": _command(lines[0])}
+
+
+HAZARD_GRID = ("corner", "slew_ns", "load_ff", "y_a_dip_pct", "y_b_dip_pct")
+HAZARD_WORST = ("corner", "dip_pct", "output", "slew_ns", "load_ff")
+
+
+def hazard_report(path=HAZARD_REPORT):
+    """({corner: {"dip_pct", "output", "slew_ns", "load_ff"}}, command) from benches/challenge_hazard.py's report;
+    each corner's worst is checked against its grid."""
+    lines = _report_lines(path)
+    grid, worst = {}, {}
+    for number, line, header, words in table_rows(path, lines, (HAZARD_GRID, HAZARD_WORST)):
+        try:
+            if header is None or len(words) != len(header):
+                raise ValueError(line)
+            if header == HAZARD_GRID:
+                key = (words[0], number_of(words[1]), number_of(words[2]))
+                if key in grid:
+                    raise ValueError(line)
+                grid[key] = {"Y_A": number_of(words[3]), "Y_B": number_of(words[4])}
+            else:
+                if words[0] in worst or words[2] not in ("Y_A", "Y_B"):
+                    raise ValueError(line)
+                worst[words[0]] = {"dip_pct": number_of(words[1]), "output": words[2],
+                                   "slew_ns": number_of(words[3]), "load_ff": number_of(words[4])}
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: cannot read {line!r}") from None
+    for corner in KIT_CORNERS:
+        dips = [dip for (at, _, _), shares in grid.items() if at == corner for dip in shares.values()]
+        if not dips or corner not in worst:
+            raise DatasheetError(f"{path}: lacks " + (f"the {corner} grid" if not dips else f"the {corner} worst"))
+        stated = worst[corner]
+        point = grid.get((corner, stated["slew_ns"], stated["load_ff"]), {})
+        if abs(stated["dip_pct"] - max(dips)) > 1e-3 or abs(point.get(stated["output"], math.inf) - max(dips)) > 1e-3:
+            raise DatasheetError(f"{path}: the {corner} worst is not the deepest dip of its grid")
+    return worst, _command(lines[0])
+
+
+def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None, slew_report=SLEW_REPORT,
+            hazard=HAZARD_REPORT):
     lib_dir = Path(lib_dir or ROOT / "lib")
     kit = Path(kit) if kit else kit_root()
     lef_dir = Path(lef_dir or ROOT / "lef")
     ours = {corner: _cell(lib_dir / f"{CORNERS[corner].library}.lib", name) for corner in KIT_CORNERS}
     mux = {corner: _cell(kit / KIT_LIBERTY.format(corner=suffix), "sg13g2_mux2_1") for corner, suffix in KIT_CORNERS.items()}
     area, kit_total = cell_area(name, lef_dir), kit_area(name)
+    slews = slew_limit_report(slew_report)
+    dips, hazard_run = hazard_report(hazard)
     run = f"python -m osmira.char {name} --corner typ,slow"
     point = f"{SLEW_NS * 1e3:.1f} ps input slew and {LOAD_PF * 1e3:.0f} fF load"
+    reach = (f"at every slew it tries up to {slews['limit']:g} ns" if slews["limit"] == slews["largest"]
+             else f"up to {slews['limit']:g} ns, and not at the next slew it tries")
+    places = {corner: f"{dips[corner]['slew_ns'] * 1e3:.1f} ps challenge slew and {dips[corner]['load_ff']:g} fF"
+              for corner in KIT_CORNERS}
+    where = (places["typ"] if len(set(places.values())) == 1
+             else "; ".join(f"{corner} at {place}" for corner, place in places.items()))
 
     lines = [
         f"{name}",
@@ -101,7 +227,8 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         "under the challenge device that selects it, and an output inverter. With C low, Y_A follows A and Y_B",
         "follows B. With C high the paths cross. C and C_N are complements and switch together. A held input",
         "draws leakage only.",
-        "",
+        *layout_figure(name, "two device rows either side of the shared VDD rail, wired on Metal1 to Metal3, inside "
+                             "the prBoundary outline"),
         "Pins",
         "----",
         "",
@@ -122,12 +249,13 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
                   f"     - {float(capacitance) * 1e3:.2f}" if capacitance else "     -"]
     lines += [
         "",
-        "C and C_N must be complements. Inputs are characterised up to 0.6408 ns, the top of the slew grid, and",
-        "``python3 benches/slew_limit.py`` gives one clean output edge up to 1.263 ns.",
+        f"C and C_N must be complements. Inputs are characterised up to {SLEWS_NS[-1]:g} ns, the top of the slew grid,",
+        f"and ``{slews['command']}`` gives one clean output edge {reach}.",
         "",
         "C and C_N may change while A and B are high. A challenge swap with both data inputs high moves the",
-        "outputs by at most 0.2% of the supply at typ and 0.3% at slow (``python3 benches/challenge_hazard.py``,",
-        "18.6 ps challenge slew, 1 fF). In the PUF they change while A and B are low, and the Liberty gives C's",
+        f"outputs by at most {dips['typ']['dip_pct']:.2f}% of the supply at typ and {dips['slow']['dip_pct']:.2f}% "
+        f"at slow (``{hazard_run}``,",
+        f"{where}). In the PUF they change while A and B are low, and the Liberty gives C's",
         "own energy in that state.",
         "",
         "Area",
@@ -192,11 +320,12 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
     fast_mux = {corner: energy_figure(mux[corner], "X", "A0", ENERGY_SLEW_NS) for corner in KIT_CORNERS}
     leak = {corner: leakage_states(ours[corner]) for corner in KIT_CORNERS}
     leak_mux = {corner: float(mux[corner].attributes["cell_leakage_power"]) for corner in KIT_CORNERS}
+    quick, usual = f"{ENERGY_SLEW_NS * 1e3:.1f} ps slew", f"{SLEW_NS * 1e3:.1f} ps slew"
     table_rows = [
-        (f"{name} energy, A to Y_A, 18.6 ps slew (fJ)", fast, "{:.2f}"),
-        ("sg13g2_mux2_1 energy, A0 to X, 18.6 ps slew (fJ)", fast_mux, "{:.2f}"),
-        (f"{name} energy, A to Y_A, 96.6 ps slew (fJ)", energy, "{:.2f}"),
-        ("sg13g2_mux2_1 energy, A0 to X, 96.6 ps slew (fJ)", energy_mux, "{:.2f}"),
+        (f"{name} energy, A to Y_A, {quick} (fJ)", fast, "{:.2f}"),
+        (f"sg13g2_mux2_1 energy, A0 to X, {quick} (fJ)", fast_mux, "{:.2f}"),
+        (f"{name} energy, A to Y_A, {usual} (fJ)", energy, "{:.2f}"),
+        (f"sg13g2_mux2_1 energy, A0 to X, {usual} (fJ)", energy_mux, "{:.2f}"),
         (f"{name} leakage, inputs low (pW)", {c: leak[c]["!A&!B&!C"] for c in KIT_CORNERS}, "{:.0f}"),
         ("sg13g2_mux2_1 leakage, mean of states (pW)", leak_mux, "{:.0f}"),
         (f"{name} leakage, A and B held high (pW)", {c: leak[c]["A&B&!C"] for c in KIT_CORNERS}, "{:.0f}"),
@@ -210,10 +339,24 @@ def pufsw_2(name="osm_pufsw_2", lib_dir=None, kit=None, lef_dir=None):
         "",
         f"Every figure of {name} comes from lib/osmira_typ_1p20V_25C.lib and lib/osmira_slow_1p08V_125C.lib,",
         f"written by ``{run}`` on the netlist of ``signoff extract signoff/osmira.toml {name}``.",
-        "The sg13g2_mux2_1 figures are read from the kit's Liberty files of the same corners. This page is",
-        f"written by ``python -m osmira.datasheet {name}``.",
+        "The slew limit comes from reports/slew_limit.txt, written by",
+        f"``{slews['command']}``, and the challenge dips from reports/challenge_hazard.txt, written by",
+        f"``{hazard_run}``, both on the same netlist. The sg13g2_mux2_1 figures are read from the kit's Liberty",
+        f"files of the same corners. This page is written by ``python -m osmira.datasheet {name}``.",
     ]
     return "\n".join(lines) + "\n"
+
+
+def layout_figure(name, content):
+    """RST lines of a cell's layout picture, written by osmira.figures into img/."""
+    return [
+        "",
+        f".. figure:: img/{name}.svg",
+        f"   :alt: Layout of {name}, drawn from its GDS: {content}.",
+        "",
+        f"   Layout of {name}, drawn from its GDS by ``python -m osmira.figures layout {name}``.",
+        "",
+    ]
 
 
 # ARBITER
@@ -291,8 +434,10 @@ def arb_2(name="osm_arb_2", lib_dir=None, kit=None, lef_dir=None, report=RESOLUT
         "holds its decision until the next launch and needs no reset of its own. The Liberty model is therefore a",
         "latch, open while B is low and cleared while A is low, and the capture flops may sample Q and QB any time",
         "after the resolution time given below and before the return.",
+        *layout_figure(name, "the latch and filter devices in two rows either side of the shared VDD rail, wired on "
+                             "Metal1 and Metal2"),
     ]
-    lines += ["", "Pins", "----"]
+    lines += ["Pins", "----"]
     roles = {"A": "racing input, side A", "B": "racing input, side B"}
     rows = []
     for pin in ("A", "B", "Q", "QB"):
@@ -319,25 +464,35 @@ def arb_2(name="osm_arb_2", lib_dir=None, kit=None, lef_dir=None, report=RESOLUT
         "------",
         "",
         f"Delays are 50% to 50% and slews 20% to 80%, at {point}, from our Liberty (made by ``{run}``) and from",
-        "the kit's Liberty for sg13g2_dlhq_1 (D to Q through the open latch, GATE to Q on opening). An empty cell is an",
-        "edge the arc does not have.",
+        "the kit's Liberty for sg13g2_dlhq_1 (D to Q through the open latch, GATE to Q on opening). The state is what",
+        "the other input holds while the arc's edge is measured. An arc with no ``when`` in the Liberty covers every",
+        "state in which its edge happens, and its table is the slowest of them. An empty cell is an edge the arc",
+        "does not have.",
+        "",
+        "A falling while B is high is the latch's clear, not its open path, and has its own arc. The A to Q arc is",
+        "therefore measured with B low only, and carries ``when : \"!B\"``. B falling with A high lowers QB through",
+        "QB's own function, so B to QB covers both states.",
     ]
+    arcs = (
+        (f"{name} A to Q", ours, "Q", "A", "!B", "combinational", "B low, latch open"),
+        (f"{name} A falls to Q, clear", ours, "Q", "A", None, "clear", "B high, after A won"),
+        (f"{name} B to QB", ours, "QB", "B", None, "combinational", "rise A low, fall the slower of A low and A high"),
+        (f"{name} B falls to Q", ours, "Q", "B", None, "falling_edge", "A high, after B won"),
+        (f"{name} A falls to QB, preset", ours, "QB", "A", None, "preset", "B high, after A won"),
+        ("sg13g2_dlhq_1 D to Q", latch, "Q", "D", None, "combinational", "GATE high, latch open"),
+        ("sg13g2_dlhq_1 GATE to Q", latch, "Q", "GATE", None, "rising_edge", "D held"))
     rows = []
     for corner in KIT_CORNERS:
-        for label, cell, output, related, kind in (
-                (f"{name} A to Q, B low", ours, "Q", "A", "combinational"),
-                (f"{name} B to QB, A low", ours, "QB", "B", "combinational"),
-                (f"{name} B falls to Q, A won", ours, "Q", "B", "falling_edge"),
-                (f"{name} A falls to QB, B high", ours, "QB", "A", "preset"),
-                ("sg13g2_dlhq_1 D to Q", latch, "Q", "D", "combinational"),
-                ("sg13g2_dlhq_1 GATE to Q", latch, "Q", "GATE", "rising_edge")):
-            figures = arc_figures(cell[corner], output, related, kind=kind)
-            rows.append((label, corner, *(ps(value) for value in figures)))
-    lines += table(("arc", "corner", "rise delay (ps)", "fall delay (ps)", "rise slew (ps)", "fall slew (ps)"), rows)
+        for label, cell, output, related, when, kind, state in arcs:
+            figures = arc_figures(cell[corner], output, related, when, kind)
+            rows.append((label, state, corner, *(ps(value) for value in figures)))
+    lines += table(("arc", "state", "corner", "rise delay (ps)", "fall delay (ps)", "rise slew (ps)", "fall slew (ps)"),
+                   rows)
     setup = {corner: constraint_figure(ours[corner], "A", "B", "setup_rising", ENERGY_SLEW_NS) for corner in KIT_CORNERS}
     hold = {corner: constraint_figure(ours[corner], "A", "B", "hold_rising", ENERGY_SLEW_NS) for corner in KIT_CORNERS}
     lines += [
-        "Setup and hold of A against B's rising edge are the race itself. With both edges at 18.6 ps the Liberty",
+        "Setup and hold of A against B's rising edge are the race itself. With both edges at "
+        f"{ENERGY_SLEW_NS * 1e3:.1f} ps the Liberty",
         f"gives setup {setup['typ']:.1f} ps and hold {hold['typ']:.1f} ps at typ, {setup['slow']:.1f} and "
         f"{hold['slow']:.1f} ps at slow: each is the",
         "passing end of a window bisected to 0.5 ps. With unequal slews the faster edge wins a race that is even at",
@@ -359,17 +514,61 @@ def arb_2(name="osm_arb_2", lib_dir=None, kit=None, lef_dir=None, report=RESOLUT
                          *(f"{resolution[corner, skew, first]:.1f}" for corner in KIT_CORNERS)))
     lines += table(("figure", "typ", "slow"), rows)
     lines += [
+        ".. figure:: img/osm_arb_2_resolution.svg",
+        "   :alt: Resolution time of osm_arb_2 against skew from 0.1 to 10 ps on a log axis, typ and slow, A first and "
+        "B first.",
+        "",
+        "   Resolution time against skew, from reports/arb_resolution.txt, drawn by "
+        "``python -m osmira.figures resolution``.",
+        "",
+    ]
+    lines += [
         "Energy and leakage",
         "------------------",
         "",
         f"Energy is the internal rise plus fall energy of one output at {LOAD_PF * 1e3:.0f} fF load, from the supply less",
         "the load's CV2 and less the leakage of each end state.",
     ]
+    arc_energy = {corner: energy_figure(ours[corner], "Q", "A") for corner in KIT_CORNERS}
+    own = {corner: pin_energy(ours[corner], "A") or 0.0 for corner in KIT_CORNERS}
+    latch_arc = {corner: energy_figure(latch[corner], "Q", "D") for corner in KIT_CORNERS}
+    latch_own = {corner: pin_energy(latch[corner], "D") for corner in KIT_CORNERS}
+    if None in latch_own.values():
+        raise DatasheetError("sg13g2_dlhq_1: D has no internal_power group with no when")
+    ours_total = {corner: arc_energy[corner] + own[corner] for corner in KIT_CORNERS}
+    latch_total = {corner: latch_arc[corner] + latch_own[corner] for corner in KIT_CORNERS}
+    kit_states = " and ".join(f"``{when}``" for when in pin_power_states(latch["typ"], "D") if when)
+    our_states = " and ".join(f"``{when}``" for when in pin_power_states(ours["typ"], "A") if when) or "no state"
+    slew = f"{SLEW_NS * 1e3:.1f} ps slew"
+    lines += [
+        "",
+        "A power tool counts an input pin's own internal_power on every edge of the pin in the state that the group",
+        "names, beside the output's group. The kit's D pin has such groups for " + kit_states + ",",
+        "and one with no ``when`` for every other state, so with the latch open a D edge costs the D to Q group and",
+        "that last group of D's own.",
+        "",
+    ]
+    if any(own.values()):
+        lines += ["Our A pin has an own group with no ``when`` as well, and it is added to our figure likewise."]
+    else:
+        lines += [
+            f"Our A pin's own groups name {our_states}, A moving after B won, which never holds with B low. There",
+            "an A edge costs Q's group from A alone, which holds the whole energy that the supply gives the cell",
+            "over the edge, so nothing is added to our figure.",
+        ]
+    lines += [
+        "Both figures thus count what a power tool charges to a D or A edge through the open latch. Note that",
+        "our Liberty has one group for Q from A, so its fall is the mean of A's fall with B low and Q's half of",
+        "the clear with B high, whose energy is shared with QB's rise.",
+    ]
     leak = {corner: leakage_states(ours[corner]) for corner in KIT_CORNERS}
     leak_latch = {corner: float(latch[corner].attributes["cell_leakage_power"]) for corner in KIT_CORNERS}
     rows = [
-        (f"{name} energy, A to Q, 96.6 ps slew (fJ)", *(f"{energy_figure(ours[c], 'Q', 'A'):.2f}" for c in KIT_CORNERS)),
-        ("sg13g2_dlhq_1 energy, D to Q, 96.6 ps slew (fJ)", *(f"{energy_figure(latch[c], 'Q', 'D'):.2f}" for c in KIT_CORNERS)),
+        (f"{name} energy, A to Q, {slew} (fJ)", *(f"{ours_total[c]:.2f}" for c in KIT_CORNERS)),
+        (f"sg13g2_dlhq_1 energy, D to Q with D's own, {slew} (fJ)", *(f"{latch_total[c]:.2f}" for c in KIT_CORNERS)),
+        ("of which D to Q (fJ)", *(f"{latch_arc[c]:.2f}" for c in KIT_CORNERS)),
+        ("of which D's own, no when (fJ)", *(f"{latch_own[c]:.2f}" for c in KIT_CORNERS)),
+        (f"energy ratio, {name} to sg13g2_dlhq_1", *(f"{ours_total[c] / latch_total[c]:.2f}" for c in KIT_CORNERS)),
         (f"{name} leakage, inputs low (pW)", *(f"{leak[c]['!A&!B&!Q&!QB']:.0f}" for c in KIT_CORNERS)),
         (f"{name} leakage, A and B high, decided (pW)", *(f"{leak[c]['A&B&Q&!QB']:.0f}" for c in KIT_CORNERS)),
         ("sg13g2_dlhq_1 leakage, mean of states (pW)", *(f"{leak_latch[c]:.0f}" for c in KIT_CORNERS)),
@@ -409,6 +608,22 @@ def _report_lines(path):
     if not lines or "generated by" not in lines[0]:
         raise DatasheetError(f"{path} does not say what generated it")
     return lines
+
+
+def table_rows(path, lines, headers):
+    """(line number, line, header, words) of each row of a report's tables, under the last header line (one
+    that starts with "corner", which must be one of headers); None before the first."""
+    header = None
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words or line.startswith("#"):
+            continue
+        if words[0] == "corner":
+            header = tuple(words)
+            if header not in headers:
+                raise DatasheetError(f"{path}:{number}: columns {' '.join(words)}")
+            continue
+        yield number, line, header, words
 
 
 def _command(first_line):
@@ -500,16 +715,8 @@ ENERGY_CLASSES = ("straight", "crossed", "alternating")
 def energy_report(path=ENERGY_REPORT):
     """({(corner, class): {column: value}}, command) from benches/puf8_energy.py's report."""
     lines = _report_lines(path)
-    rows, header = {}, None
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words or line.startswith("#"):
-            continue
-        if words[0] == "corner":
-            header = tuple(words)
-            if header != ENERGY_COLUMNS:
-                raise DatasheetError(f"{path}:{number}: columns {' '.join(words)}")
-            continue
+    rows = {}
+    for number, line, header, words in table_rows(path, lines, (ENERGY_COLUMNS,)):
         if header is None or len(words) != len(header) or (words[0], words[1]) in rows:
             raise DatasheetError(f"{path}:{number}: cannot read {line!r}")
         row = dict(zip(header, words))
@@ -557,7 +764,8 @@ def puf8(name="osm_puf8", lef_dir=None, chain=CHAIN_REPORT, response=RESPONSE_RE
         "of an osm_dh row, so that its outer VSS rails and middle VDD rail lie on the row's rails. Its LEF",
         "obstructs Metal1 to Metal5 over the whole outline but at the pins' edge shapes, so no route of the block",
         "runs over or through it.",
-        "",
+        *layout_figure(name, "eight osm_pufsw_2 stages abutted left to right and osm_arb_2 at the right end, with "
+                             "the race wires on Metal4"),
         "Pins",
         "----",
     ]
@@ -677,10 +885,34 @@ def main(argv=None):
         print(f"osmira.datasheet: {err}", file=sys.stderr)
         return 1
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{args.cell}.rst").write_text(f".. Generated by python -m osmira.datasheet {args.cell}; do not edit.\n\n" + text)
-    print(f"wrote {out / (args.cell + '.rst')}")
+    target = out / f"{args.cell}.rst"
+    if out.exists() and not out.is_dir():
+        print(f"osmira.datasheet: --out {out} is a file, not a folder", file=sys.stderr)
+        return 1
+    try:
+        write(target, f".. Generated by python -m osmira.datasheet {args.cell}; do not edit.\n\n" + text)
+    except OSError as err:
+        print(f"osmira.datasheet: cannot write {target}: {err}", file=sys.stderr)
+        return 1
+    print(f"wrote {target}")
     return 0
+
+
+def write(target, text):
+    """Write through a temporary file beside the target, so that a failed write leaves the old sheet."""
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, scratch = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        # mkstemp makes the file private; give it the mode that a plain write would
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(scratch, 0o666 & ~mask)
+        os.replace(scratch, target)
+    except BaseException:
+        Path(scratch).unlink(missing_ok=True)
+        raise
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 
 from .rules import load
@@ -177,13 +179,13 @@ def header(command):
     ])
 
 
-def sites(command, rules=None):
-    rules = rules or load()
-    text = header(command)
+def site_definitions(rules):
+    """{name: SITE text} of our own sites."""
+    texts = {}
     for name, site in rules.site.items():
         if name == "CoreSite":
             continue                  # the kit's own LEF defines it
-        text += "\n".join([
+        texts[name] = "\n".join([
             f"SITE {name}",
             "  CLASS CORE ;",
             f"  SYMMETRY {site['symmetry']} ;",
@@ -191,8 +193,39 @@ def sites(command, rules=None):
             f"END {name}",
             "",
         ])
-    return text + "END LIBRARY\n"
+    return texts
+
+
+def sites(command, rules=None):
+    return header(command) + "".join(site_definitions(rules or load()).values()) + "END LIBRARY\n"
 
 
 def cell_lef(layout, cell, site, directions, command, rules=None, shields=()):
     return header(command) + "\n" + macro(layout, cell, site, directions, rules, shields=shields) + "\nEND LIBRARY\n"
+
+
+# LIBRARY LEF
+def macro_of(text, name, source):
+    """The MACRO section of one cell's LEF, from its MACRO line to its END line."""
+    found = re.findall(r"^MACRO (\S+)$", text, re.M)
+    if found != [name]:
+        raise LefError(f"{source}: expected the one macro {name}, found {', '.join(found) or 'none'}")
+    match = re.search(rf"^MACRO {name}\n.*?^END {name}\n", text, re.S | re.M)
+    if not match:
+        raise LefError(f"{source}: macro {name} has no END {name}")
+    return match.group(0)
+
+
+def library(command, macros, rules=None):
+    """One LEF with our sites and then every macro of `macros`, so that a single read_lef suffices.
+
+    The sites come first because OpenROAD resolves a macro's SITE as it
+    reads it (ODB-0186 leaves the macro without one otherwise).
+    """
+    definitions = site_definitions(rules or load())
+    for text in macros:
+        for site in re.findall(r"^  SITE (\S+) ;$", text, re.M):
+            if site not in definitions and site != "CoreSite":
+                raise LefError(f"{text.split()[1]} sits on {site}, which is neither ours nor the kit's")
+    return header(command) + "".join(definitions.values()) + "".join("\n" + text for text in macros) \
+        + "\nEND LIBRARY\n"

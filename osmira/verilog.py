@@ -15,8 +15,9 @@ DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset"
 
 
 def cell_delays(cell):
-    """{(input, output): (rise ns, fall ns)}; an arc with one edge only gives it to both."""
-    delays = {}
+    """{(input, output): (rise ns, fall ns)}, each edge the largest over the arcs that have it; a pair
+    that only one edge's arcs reach gives that edge to both."""
+    edges = {}
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
             related = timing.attributes.get("related_pin")
@@ -28,10 +29,11 @@ def cell_delays(cell):
                       for kind in ("cell_rise", "cell_fall") if (found := timing.all(kind))}
             if not tables:
                 raise libread.LibertyError(f"{cell.name} {pin.name} from {related} has no cell_rise or cell_fall")
-            pair = [tables.get(kind, next(iter(tables.values()))) for kind in ("cell_rise", "cell_fall")]
-            old = delays.get((related, pin.name))
-            delays[related, pin.name] = tuple(pair) if old is None else tuple(map(max, old, pair))
-    return delays
+            found = edges.setdefault((related, pin.name), {})
+            for kind, value in tables.items():
+                found[kind] = max(found.get(kind, value), value)
+    return {pair: (found.get("cell_rise", found.get("cell_fall")), found.get("cell_fall", found.get("cell_rise")))
+            for pair, found in edges.items()}
 
 
 def specify_block(delays, rename=None):

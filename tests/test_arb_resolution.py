@@ -1,5 +1,6 @@
 import importlib.util
 import math
+from pathlib import Path
 
 import pytest
 
@@ -327,3 +328,29 @@ def test_offset_deck_without_a_swap_prints_no_offset(tmp_path):
     assert "do not swap between -16 and 16 ps" in text
     with pytest.raises(spice.SpiceError, match="offset_ps not printed"):
         spice.figures(text, ("offset_ps",))
+
+
+# RUN FOLDER
+def test_decks_include_copies_in_the_run_folder(tmp_path, monkeypatch):
+    for cell in bench.CELLS:
+        (tmp_path / f"{cell}.spice").write_text(f"* {cell}\n")
+    seen = []
+
+    def sweep(corner, side, paths, folder):
+        seen.append((paths, {cell: path.read_text() for cell, path in paths.items()}, Path(folder)))
+        (tmp_path / "osm_arb_2.spice").write_text("* an extraction that lands mid-run\n")
+        raise bench.BenchError("stopped after the copies were read")
+
+    monkeypatch.setattr(bench, "sweep", sweep)
+    with pytest.raises(bench.BenchError, match="stopped"):
+        bench.run([TYP], tmp_path)
+    assert len(seen) == 2
+    for paths, texts, folder in seen:
+        assert list(paths) == list(bench.CELLS)
+        assert paths == {cell: folder / f"{cell}.spice" for cell in bench.CELLS}
+        assert texts == {cell: f"* {cell}\n" for cell in bench.CELLS}
+
+
+def test_missing_netlist_folder(tmp_path):
+    with pytest.raises(bench.BenchError, match="no netlist .*osm_pufsw_2.spice; run signoff extract"):
+        bench.run([TYP], tmp_path)

@@ -434,32 +434,9 @@ def test_latch_constraint_tables(kind):
 
 # MULTI-CELL LIBERTY
 
-def write_fragment(out, cell, corner, text):
-    (out / cell).mkdir(parents=True, exist_ok=True)
-    (out / cell / f"{corner}.lib").write_text(text)
-
-
 def pufsw_fragment():
     spec = CELLS["osm_pufsw_2"]
     return liberty.fragment(spec, tables(), {tuple(state.items()): 1e-10 for state in spec.states}, "test")
-
-
-def test_two_cells_in_the_table_order(tmp_path):
-    # written arbiter first, read back in the order of CELLS
-    write_fragment(tmp_path, "osm_arb_2", "typ", arb_fragment())
-    write_fragment(tmp_path, "osm_pufsw_2", "typ", pufsw_fragment())
-    text = char.assemble(CORNERS["typ"], tmp_path)
-    assert text.splitlines()[0] == liberty.TITLE
-    assert "osm_" not in "\n".join(liberty.header(CORNERS["typ"])) and text.startswith(liberty.TITLE)
-    names = [cell.name for cell in libread.parse(text).all("cell")]
-    assert names == [name for name in CELLS if name in ("osm_pufsw_2", "osm_arb_2")]
-
-
-def test_a_cell_without_a_fragment_is_left_out(tmp_path):
-    write_fragment(tmp_path, "osm_arb_2", "typ", arb_fragment())
-    write_fragment(tmp_path, "osm_pufsw_2", "slow", pufsw_fragment())
-    names = [cell.name for cell in libread.parse(char.assemble(CORNERS["typ"], tmp_path)).all("cell")]
-    assert names == ["osm_arb_2"]
 
 
 def fake_run(monkeypatch, scale):
@@ -482,7 +459,8 @@ def fake_run(monkeypatch, scale):
 
 def test_rerun_replaces_only_its_own_groups(tmp_path, monkeypatch):
     out, lib = tmp_path / "char", tmp_path / "lib"
-    write_fragment(out, "osm_pufsw_2", "typ", pufsw_fragment())
+    lib.mkdir()
+    (lib / "osmira_typ_1p20V_25C.lib").write_text(liberty.library(CORNERS["typ"], [pufsw_fragment()]))
     fake_run(monkeypatch, 1.0)
     assert char.main(["osm_arb_2", "--corner", "typ", "--out", str(out), "--lib", str(lib)]) == 0
     first = libread.parse((lib / "osmira_typ_1p20V_25C.lib").read_text())

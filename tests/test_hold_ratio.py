@@ -1,7 +1,4 @@
 import importlib.util
-import shutil
-import subprocess
-import sys
 
 import pytest
 
@@ -23,18 +20,6 @@ STATIC = pytest.mark.xfail(reason="osm_pufsw_2 is static since its redraw: the h
 
 def case(name):
     return (CASES / name).read_text()
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    # Extracted into a private folder, because other runs rewrite build/extracted.
-    assert shutil.which("ngspice"), "ngspice is not on PATH, so the hold bench cannot run"
-    folder = tmp_path_factory.mktemp("hold_ratio")
-    subprocess.run([sys.executable, "-m", "osmira.cell", "osm_pufsw_2", "--out", "build/"], cwd=ROOT, check=True,
-                   capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/osmira.toml", "osm_pufsw_2", "--to", str(folder / "extracted"),
-                    "--out", str(folder / "log")], cwd=ROOT, check=True, capture_output=True)
-    return folder / "extracted" / "osm_pufsw_2.spice"
 
 
 def one_state(state):

@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -341,14 +339,8 @@ def test_stem_off_the_centre_found():
 
 # EXTRACTED BALANCE
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    # Extracted into a private folder, because other runs rewrite build/extracted.
-    folder = tmp_path_factory.mktemp("puf8")
-    subprocess.run([sys.executable, "-m", "osmira.cell", "osm_puf8", "--out", "build/"], cwd=ROOT, check=True,
-                   capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/osmira.toml", "osm_puf8", "--to", str(folder / "extracted"),
-                    "--out", str(folder / "log")], cwd=ROOT, check=True, capture_output=True)
-    return (folder / "extracted" / "osm_puf8.spice").read_text()
+def extracted(extract):
+    return extract("osm_puf8").read_text()
 
 
 def test_extracted_wiring_is_balanced(extracted):

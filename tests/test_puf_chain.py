@@ -1,7 +1,9 @@
+import hashlib
 import importlib.util
 import itertools
 import math
 import os
+from pathlib import Path
 
 import pytest
 
@@ -193,6 +195,86 @@ def test_routed_on_a_garbled_spef(tmp_path):
     assert not isinstance(caught.value, chain.NoBlock)
 
 
+# OWN EXTRACTION
+class Race:
+    """Stands in for benches/routed_race.py and keeps the netlists that measure was given."""
+    BenchError = chain.BenchError
+    NETLIST = Path("build/extracted/osm_pufsw_2.spice")
+    ARBITER_NETLIST = Path("build/extracted/osm_arb_2.spice")
+
+    def __init__(self, spef):
+        self.SPEF, self.given = spef, []
+
+    def measure(self, spef, corners, netlist, kit_root, challenges, arbiter):
+        self.given.append((netlist, arbiter))
+        return [{"corner": corners[0].name, "challenge": key, "routed": 1.0} for key in challenges], None
+
+
+@pytest.fixture
+def block(tmp_path, monkeypatch):
+    spef = tmp_path / "6_final.spef"
+    spef.write_text("*SPEF\n")
+    race = Race(spef)
+    monkeypatch.setattr(chain, "routed_race", lambda: race)
+    return race
+
+
+def test_routed_simulates_its_own_extraction(tmp_path, monkeypatch, block):
+    own = (tmp_path / "routed" / "osm_pufsw_2.spice", tmp_path / "routed" / "osm_arb_2.spice")
+    monkeypatch.setattr(chain, "extract", lambda folder: own if folder == tmp_path / "routed" else None)
+    found = chain.routed(TYP, kit_root=KIT_ROOT, extract_to=tmp_path / "routed")
+    assert block.given == [own]
+    assert found["routed_worst_skew_ps"] == 1.0
+
+
+def test_routed_without_extraction_reads_build(monkeypatch, block):
+    monkeypatch.setattr(chain, "extract", None)
+    chain.routed(TYP, kit_root=KIT_ROOT)
+    assert block.given == [(Race.NETLIST, Race.ARBITER_NETLIST)]
+
+
+def test_no_extraction_without_the_block(tmp_path, monkeypatch):
+    def never(folder):
+        raise AssertionError("extracted with no block to race")
+
+    monkeypatch.setattr(chain, "routed_race", lambda: Race(tmp_path / "none.spef"))
+    monkeypatch.setattr(chain, "extract", never)
+    with pytest.raises(chain.NoBlock, match="make block"):
+        chain.routed(TYP, kit_root=KIT_ROOT, extract_to=tmp_path / "routed")
+
+
+def test_failed_extraction_stops_the_routed_run(tmp_path, monkeypatch, block):
+    def fails(folder):
+        raise chain.BenchError("signoff extract exited 1: FAIL osm_arb_2")
+
+    monkeypatch.setattr(chain, "extract", fails)
+    with pytest.raises(chain.BenchError, match="signoff extract exited 1") as caught:
+        chain.routed(TYP, kit_root=KIT_ROOT, extract_to=tmp_path / "routed")
+    assert not isinstance(caught.value, chain.NoBlock)
+    assert block.given == []
+
+
+def test_extract_into_its_folder(tmp_path, netlist, arbiter):
+    # netlist and arbiter put the session's layouts in build/gds, which the extraction reads
+    stage, latch = chain.extract(tmp_path / "routed")
+    assert (stage, latch) == (tmp_path / "routed" / "osm_pufsw_2.spice", tmp_path / "routed" / "osm_arb_2.spice")
+    assert stage.read_text() == netlist.read_text()
+    assert latch.read_text() == arbiter.read_text()
+    assert (tmp_path / "routed" / "log" / ".signoff").is_file()
+
+
+def test_extract_into_a_file_fails(tmp_path):
+    (tmp_path / "routed").write_text("")
+    with pytest.raises(chain.BenchError, match="signoff extract exited 1: .*Not a directory"):
+        chain.extract(tmp_path / "routed")
+
+
+def test_extract_without_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(chain.BenchError, match="signoff extract: No such file"):
+        chain.extract(tmp_path / "routed")
+
+
 # SIGNOFF POST
 def post_folder(tmp_path, name="good"):
     (tmp_path / "run.log").write_text(case(name))
@@ -200,8 +282,11 @@ def post_folder(tmp_path, name="good"):
 
 
 def test_post_prints_the_routed_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(chain, "routed", lambda corner: {"routed_straight_skew_ps": -31.0524,
-                                                         "routed_worst_skew_ps": 31.0524})
+    def found(corner, extract_to):
+        assert corner is TYP and extract_to == tmp_path / "routed"
+        return {"routed_straight_skew_ps": -31.0524, "routed_worst_skew_ps": 31.0524}
+
+    monkeypatch.setattr(chain, "routed", found)
     chain.post(post_folder(tmp_path, "worst_crossed"))
     printed = capsys.readouterr().out
     assert "worst_skew_ps 0.4120 ps is crossed_skew_ps (-0.4120 ps)" in printed
@@ -210,7 +295,7 @@ def test_post_prints_the_routed_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_post_leaves_the_routed_chain_out_of_a_sample(tmp_path, monkeypatch, capsys):
-    def never(corner):
+    def never(corner, extract_to):
         raise AssertionError("the routed chain ran for a mismatch sample")
 
     monkeypatch.setattr(chain, "routed", never)
@@ -221,7 +306,7 @@ def test_post_leaves_the_routed_chain_out_of_a_sample(tmp_path, monkeypatch, cap
 
 
 def test_post_notes_a_missing_block(tmp_path, monkeypatch, capsys):
-    def no_block(corner):
+    def no_block(corner, extract_to):
         raise chain.NoBlock("no build/block/6_final.spef; make block builds it")
 
     monkeypatch.setattr(chain, "routed", no_block)
@@ -232,7 +317,7 @@ def test_post_notes_a_missing_block(tmp_path, monkeypatch, capsys):
 
 
 def test_post_notes_a_broken_routed_run(tmp_path, monkeypatch, capsys):
-    def broken(corner):
+    def broken(corner, extract_to):
         raise chain.BenchError("routed race: race_0101_typ_routed: ngspice exited 1")
 
     monkeypatch.setattr(chain, "routed", broken)
@@ -242,23 +327,42 @@ def test_post_notes_a_broken_routed_run(tmp_path, monkeypatch, capsys):
     assert "routed_" not in printed.replace("race_0101_typ_routed", "")
 
 
-def test_command_stops_on_a_broken_routed_run(monkeypatch, capsys):
+def test_post_notes_a_failed_extraction(tmp_path, monkeypatch, capsys, block):
+    def fails(folder):
+        raise chain.BenchError("signoff extract exited 1: FAIL  osm_arb_2: the layout does not match the schematic")
+
+    monkeypatch.setattr(chain, "extract", fails)
+    chain.post(post_folder(tmp_path))
+    printed = capsys.readouterr().out
+    assert "the routed chain is not shown: signoff extract exited 1: FAIL  osm_arb_2" in printed
+    assert "routed_" not in printed
+
+
+@pytest.fixture
+def slice_netlist(tmp_path):
+    """A stand-in for the slice's netlist, which the stubbed runs never simulate."""
+    path = tmp_path / "slice.spice"
+    path.write_text("* a netlist\n")
+    return path
+
+
+def test_command_stops_on_a_broken_routed_run(slice_netlist, monkeypatch, capsys):
     def broken(corner):
         raise chain.BenchError("routed race: ngspice exited 1")
 
     monkeypatch.setattr(chain, "run", lambda corner, paths, kit_root: chain.read(case("good"), "good"))
     monkeypatch.setattr(chain, "routed", broken)
-    assert chain.main(["--corner", "typ"]) == 2
+    assert chain.main(["--corner", "typ", "--netlist", str(slice_netlist)]) == 2
     assert "ngspice exited 1" in capsys.readouterr().err
 
 
-def test_command_notes_a_missing_block(monkeypatch, capsys):
+def test_command_notes_a_missing_block(slice_netlist, monkeypatch, capsys):
     def no_block(corner):
         raise chain.NoBlock("no 6_final.spef; make block builds it")
 
     monkeypatch.setattr(chain, "run", lambda corner, paths, kit_root: chain.read(case("good"), "good"))
     monkeypatch.setattr(chain, "routed", no_block)
-    assert chain.main(["--corner", "typ,slow"]) == 0
+    assert chain.main(["--corner", "typ,slow", "--netlist", str(slice_netlist)]) == 0
     captured = capsys.readouterr()
     assert "so the routed chain is not run" in captured.err
     assert "worst_skew                        0.0080      0.0080" in captured.out
@@ -302,16 +406,14 @@ def routed_rows(straight, crossed, alternating):
                                                                                                alternating)))}
 
 
-def test_report_is_read_back_by_the_datasheet(tmp_path, monkeypatch, capsys):
+def test_report_is_read_back_by_the_datasheet(tmp_path, slice_netlist, monkeypatch, capsys):
     from osmira import datasheet
 
-    netlist = tmp_path / "slice.spice"
-    netlist.write_text("* a netlist\n")
     monkeypatch.setattr(chain, "run", lambda corner, paths, kit_root: chain.read(case("good"), "good"))
     chains = {"typ": routed_rows(-10.5, 6.7, 17.1), "slow": routed_rows(-16.1, 10.2, 27.2)}
     monkeypatch.setattr(chain, "routed", lambda corner: chains[corner.name])
     path = tmp_path / "puf_chain.txt"
-    assert chain.main(["--corner", "typ,slow", "--netlist", str(netlist), "--report", str(path)]) == 0
+    assert chain.main(["--corner", "typ,slow", "--netlist", str(slice_netlist), "--report", str(path)]) == 0
     figures, command = datasheet.chain_report(path)
     assert command == "python3 benches/puf_chain.py"
     assert figures["arrival_b_alternating_ps"] == {"typ": 948.379, "slow": 948.379}
@@ -320,13 +422,39 @@ def test_report_is_read_back_by_the_datasheet(tmp_path, monkeypatch, capsys):
     assert "sha256 " in path.read_text()
 
 
-def test_report_needs_the_routed_chain(tmp_path, monkeypatch, capsys):
+def test_report_needs_the_routed_chain(tmp_path, slice_netlist, monkeypatch, capsys):
     def no_block(corner):
         raise chain.NoBlock("no 6_final.spef; make block builds it")
 
     monkeypatch.setattr(chain, "run", lambda corner, paths, kit_root: chain.read(case("good"), "good"))
     monkeypatch.setattr(chain, "routed", no_block)
     path = tmp_path / "puf_chain.txt"
-    assert chain.main(["--corner", "typ", "--report", str(path)]) == 2
+    assert chain.main(["--corner", "typ", "--netlist", str(slice_netlist), "--report", str(path)]) == 2
     assert "no report without the routed chain" in capsys.readouterr().err
     assert not path.exists()
+
+
+# RUN FOLDER
+def test_command_simulates_copies_and_reports_their_digest(tmp_path, slice_netlist, monkeypatch):
+    simulated = []
+
+    def run(corner, paths, kit_root):
+        simulated.append([(Path(path), Path(path).read_text()) for path in paths])
+        slice_netlist.write_text("* an extraction that lands mid-run\n")
+        return chain.read(case("good"), "good")
+
+    monkeypatch.setattr(chain, "run", run)
+    monkeypatch.setattr(chain, "routed", lambda corner: routed_rows(-10.5, 6.7, 17.1))
+    path = tmp_path / "puf_chain.txt"
+    assert chain.main(["--corner", "typ,slow", "--netlist", str(slice_netlist), "--report", str(path)]) == 0
+    assert len(simulated) == 2
+    for [(copy, text)] in simulated:
+        assert copy != slice_netlist and copy.name == "netlist0.spice"
+        assert text == "* a netlist\n"
+    digest = hashlib.sha256(b"* a netlist\n").hexdigest()[:16]
+    assert f"# netlist {slice_netlist} (sha256 {digest})" in path.read_text().splitlines()
+
+
+def test_command_with_a_missing_netlist(tmp_path, capsys):
+    assert chain.main(["--corner", "typ", "--netlist", str(tmp_path / "none.spice")]) == 2
+    assert f"no netlist {tmp_path / 'none.spice'}; run signoff extract" in capsys.readouterr().err

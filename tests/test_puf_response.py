@@ -190,6 +190,45 @@ def test_deck_refused(tmp_path, seed, chosen, message):
 def test_missing_netlist(tmp_path):
     with pytest.raises(response.BenchError, match="no netlist"):
         response.measure(2, [tmp_path / "none.spice"], KIT_ROOT, tmp_path / "work")
+    assert not (tmp_path / "work").exists()
+
+
+# RUN FOLDER
+def test_each_run_makes_its_own_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(response, "RUNS", tmp_path / "build")
+    first, second = response.run_folder(), response.run_folder()
+    assert first != second
+    for folder in (first, second):
+        assert folder.parent == tmp_path / "build" and folder.name.startswith("puf_response-")
+        assert folder.is_dir() and not any(folder.iterdir())
+
+
+def test_given_folder_new_or_empty(tmp_path):
+    assert response.run_folder(tmp_path / "new" / "work") == tmp_path / "new" / "work"
+    assert (tmp_path / "new" / "work").is_dir()
+    (tmp_path / "empty").mkdir()
+    assert response.run_folder(tmp_path / "empty") == tmp_path / "empty"
+
+
+def test_given_folder_with_a_file_is_left_alone(tmp_path):
+    (tmp_path / "work").mkdir()
+    (tmp_path / "work" / "notes.txt").write_text("kept\n")
+    with pytest.raises(response.BenchError, match="not an empty folder"):
+        response.run_folder(tmp_path / "work")
+    assert (tmp_path / "work" / "notes.txt").read_text() == "kept\n"
+    (tmp_path / "file").write_text("")
+    with pytest.raises(response.BenchError, match="not an empty folder"):
+        response.run_folder(tmp_path / "file")
+
+
+def test_command_refuses_a_folder_in_use(tmp_path, capsys):
+    (tmp_path / "response_1.out").write_text("an earlier run\n")
+    report = tmp_path / "report.txt"
+    arguments = ["--samples", "2", "--netlist", str(FAKE), "--work", str(tmp_path), "--report", str(report)]
+    assert response.main(arguments) == 2
+    assert "not an empty folder" in capsys.readouterr().err
+    assert (tmp_path / "response_1.out").read_text() == "an earlier run\n"
+    assert not report.exists()
 
 
 # SAMPLE ON THE FAKE SLICE

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 
 import pytest
 
@@ -39,8 +40,8 @@ def test_missing_netlist(tmp_path):
 
 
 def test_balanced_stage(netlist, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    arrival_a, arrival_b = chain.run(netlist.relative_to(ROOT), "typ", 0, 1)
+    monkeypatch.chdir(netlist.parent)
+    arrival_a, arrival_b = chain.run(netlist.name, "typ", 0, 1)
     assert abs(arrival_a - arrival_b) < 0.01
 
 
@@ -54,3 +55,17 @@ def test_skew_against_a_load_step(netlist):
     step = loaded[0] - plain[0]
     assert step > 0
     assert arrival_a - arrival_b == pytest.approx(step, rel=0.1)
+
+
+# SESSION NETLISTS
+def test_netlists_are_the_sessions_own(netlist, arbiter):
+    assert netlist.parent == arbiter.parent
+    assert not netlist.parent.is_relative_to(ROOT)
+    assert netlist.read_text().startswith("* osm_pufsw_2, extracted by")
+    assert arbiter.read_text().startswith("* osm_arb_2, extracted by")
+    assert not list((ROOT / "build" / "gds").glob(f".*.{os.getpid()}.gds"))
+
+
+def test_extraction_of_an_unknown_cell_fails(extract):
+    with pytest.raises(AssertionError, match="osm_nocell is not in library.cells"):
+        extract("osm_nocell")

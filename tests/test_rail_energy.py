@@ -1,7 +1,6 @@
 import importlib.util
 import math
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -176,10 +175,15 @@ def test_missing_operating_figure(tmp_path, monkeypatch):
         bench.simulate(bench.CHAINS["pufsw"], TYP, 0, 1, netlists, {"osm_pufsw_2": "x.spice"}, tmp_path)
 
 
-def test_missing_netlist(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "EXTRACTED", tmp_path)
-    with pytest.raises(bench.BenchError, match="signoff extract"):
-        bench.load_netlists(list(bench.CHAINS.values()))
+def test_missing_netlist(tmp_path):
+    (tmp_path / "osm_pufsw_2.spice").write_text(".subckt osm_pufsw_2 A B C C_N Y_A Y_B VDD VSS\n.ends\n")
+    with pytest.raises(bench.BenchError, match="sg13g2_mux2_1.spice; run signoff extract"):
+        bench.load_netlists(list(bench.CHAINS.values()), tmp_path)
+
+
+def test_command_reads_the_given_folder(tmp_path, capsys):
+    assert bench.main(["--stages", "1", "--corner", "typ", "--extracted", str(tmp_path)]) == 2
+    assert f"no netlist {tmp_path / 'osm_pufsw_2.spice'}" in capsys.readouterr().err
 
 
 def test_wrong_kit():
@@ -267,10 +271,8 @@ def test_port_wiring():
 
 # SIMULATION
 @pytest.fixture(scope="module")
-def small(netlist):
-    subprocess.run(["signoff", "extract", "signoff/osmira.toml", "sg13g2_mux2_1"], cwd=ROOT, check=True,
-                   capture_output=True)
-    rows = bench.measure(1, [TYP], [0], KIT_ROOT)
+def small(netlist, extract):
+    rows = bench.measure(1, [TYP], [0], KIT_ROOT, extracted=extract("sg13g2_mux2_1").parent)
     return {row["chain"].name: row for row in rows}
 
 

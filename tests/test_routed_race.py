@@ -430,3 +430,32 @@ def test_failed_run_stops(tmp_path):
     with pytest.raises(race.BenchError, match="ngspice"):
         race.simulate(nets, parasitics, TYP, "0000", "ideal", CASES / "broken_cell.spice", ARBITER, KIT_NETLIST,
                       tmp_path)
+
+
+# RUN FOLDER
+def test_decks_include_copies_in_the_run_folder(tmp_path, monkeypatch):
+    stage, arbiter = tmp_path / "stage.spice", tmp_path / "arbiter.spice"
+    stage.write_text(SCHEMATIC.read_text())
+    arbiter.write_text(ARBITER.read_text())
+    seen = []
+
+    def simulate(nets, parasitics, corner, challenge, variant, netlist, arbiter_copy, kit_netlist, folder):
+        seen.append((Path(netlist), Path(arbiter_copy), Path(netlist).read_text(), Path(folder)))
+        stage.write_text("* an extraction that lands mid-run\n")
+        return 500e-12, 510e-12, "Q"
+
+    monkeypatch.setattr(race, "simulate", simulate)
+    rows, _ = race.measure(SKEWED, [TYP], stage, os.environ["PDK_ROOT"], ("0000", "1111"), arbiter)
+    assert len(rows) == 2 and len(seen) == 4
+    for netlist, arbiter_copy, text, folder in seen:
+        assert netlist == folder / "osm_pufsw_2.spice" and arbiter_copy == folder / "osm_arb_2.spice"
+        assert text == SCHEMATIC.read_text()
+
+
+def test_netlist_gone_before_the_copy(tmp_path, monkeypatch):
+    def gone(source, target):
+        raise FileNotFoundError(2, "No such file or directory", str(source))
+
+    monkeypatch.setattr(race.shutil, "copy", gone)
+    with pytest.raises(race.BenchError, match="No such file"):
+        race.measure(SKEWED, [TYP], SCHEMATIC, os.environ["PDK_ROOT"], ("0000",), ARBITER)

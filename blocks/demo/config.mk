@@ -10,8 +10,8 @@ export SYNTH_NETLIST_FILES = $(OSMIRA)/blocks/demo/osm_demo.v
 export VERILOG_FILES = $(OSMIRA)/blocks/demo/osm_demo.v
 export SDC_FILE = $(OSMIRA)/blocks/demo/osm_demo.sdc
 
-# osmira views; the double-height site comes in with the cells' LEF
-export ADDITIONAL_LEFS = $(OSMIRA)/lef/osmira_sites.lef $(OSMIRA)/lef/osm_pufsw_2.lef $(OSMIRA)/lef/osm_arb_2.lef $(OSMIRA)/lef/osm_puf8.lef
+# osmira views; the library LEF holds the double-height site ahead of the macros
+export ADDITIONAL_LEFS = $(OSMIRA)/lef/osmira.lef
 export ADDITIONAL_GDS = $(OSMIRA)/build/gds/osm_pufsw_2.gds $(OSMIRA)/build/gds/osm_arb_2.gds $(OSMIRA)/build/gds/osm_puf8.gds
 export ADDITIONAL_TYP_LIBS = $(OSMIRA)/lib/osmira_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(OSMIRA)/lib/osmira_slow_1p08V_125C.lib

@@ -156,10 +156,13 @@ ARB_STORED = {"Q": {"N_A": 0, "N_B": 1}, "QB": {"N_A": 1, "N_B": 0}}
 
 
 def _arb_cases():
-    transparent = Arc("Q", "A", "positive_unate")
+    # The latch is transparent only while B is low. A falling with B high is the
+    # clear, which is slower and has its own arc.
+    transparent = Arc("Q", "A", "positive_unate", "!B")
+    cleared = Arc("Q", "A", "positive_unate", kind="clear")
     opened = Arc("Q", "B", "negative_unate", kind="falling_edge")
     follows = Arc("QB", "B", "positive_unate")
-    cleared = Arc("QB", "A", "negative_unate", kind="preset")
+    handed = Arc("QB", "A", "negative_unate", kind="preset")
     return (
         Case("A_b0", ("A",), (), {"B": 0}, (transparent,), (("Q", "A"),)),
         Case("B_a0", ("B",), (), {"A": 0}, (follows,), (("QB", "B"),)),
@@ -170,7 +173,7 @@ def _arb_cases():
         Case("B_a1_won", (), ("B",), {"A": 1}, (opened, follows), (("Q", "B"), ("QB", "B")),
              start=tuple(ARB_STORED["QB"].items()), measured=(0,)),
         # A falls after it won, which clears Q and hands QB to B, and rises again after B won
-        Case("A_b1_won", (), ("A",), {"B": 1}, (transparent, cleared), (("Q", "A"), ("QB", "A")),
+        Case("A_b1_won", (), ("A",), {"B": 1}, (cleared, handed), (("Q", "A"), ("QB", "A")),
              start=tuple(ARB_STORED["Q"].items()), measured=(0,)),
     )
 

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,24 +14,32 @@ from ..area import AreaError, cell_area
 from . import CELLS, CORNERS, SETTLED
 from .constraints import SearchError, constraint_table
 from .decks import case_deck, leakage_deck, points
-from .liberty import fragment, library
+from .liberty import LibraryError, check, fragment, library, merge
 from .measure import MeasureError
 from .tables import collect, measure_point
 
 CONFIG = "signoff/osmira.toml"
 COMMITTED_LIB = "lib"
+BUILT_LIB = "build/lib"
 
 
 class CharError(Exception):
     pass
 
 
-def extract(cell, root):
-    """Run signoff extract and return the netlist's path and port order."""
+def extract(cell, folder):
+    """Extract the cell into a folder of this run and return the netlist's path and port order.
+
+    signoff's own defaults, build/extracted and build/signoff/osmira, are
+    shared with the benches and with a signoff run that may be going on.
+    """
     if shutil.which("signoff") is None:
         raise CharError("signoff is not on PATH")
-    result = subprocess.run(["signoff", "extract", CONFIG, cell], cwd=root, capture_output=True, text=True)
-    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", CONFIG, cell, "--out", str(folder / "log"), "--to", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise CharError(f"signoff extract {cell} failed:\n{result.stdout}{result.stderr}")
     return netlist, ports(netlist, cell)
@@ -72,6 +81,8 @@ def write_decks(spec, port_order, netlist, corners, folder):
     text = netlist.read_text()
     folder.mkdir(parents=True, exist_ok=True)
     for path in folder.iterdir():
+        if path == netlist.parent:
+            continue
         if path.is_dir():
             shutil.rmtree(path)
         elif path.suffix != ".lib":
@@ -163,14 +174,63 @@ def characterise(spec, port_order, jobs, workers, netlist_name):
     return results
 
 
-def assemble(corner, out):
-    """A corner's library from the fragment of every cell of the table that has one, in the table's order."""
-    fragments = []
-    for name in CELLS:
-        path = out / name / f"{corner.name}.lib"
-        if path.is_file():
-            fragments.append(path.read_text())
-    return library(corner, fragments)
+# LIBRARIES
+
+def read_library(path, corner):
+    """The checked text of a corner's library, or None where there is no file."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        return None
+    except (OSError, UnicodeDecodeError) as err:
+        raise CharError(f"cannot read {path}: {err}") from None
+    try:
+        check(text, corner, str(path))
+    except LibraryError as err:
+        raise CharError(str(err)) from None
+    return text
+
+
+def writable(folder):
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as err:
+        raise CharError(f"cannot write into {folder}: {err}") from None
+
+
+def write_libraries(folder, cell, pieces):
+    """Merge each corner's piece into its library in folder; return the paths written.
+
+    Every library is read, merged and staged beside its file before the
+    first one is replaced, so a library that fails leaves the others of the
+    run as they were.
+    """
+    writable(folder)
+    texts = {}
+    for corner, piece in pieces:
+        path = folder / f"{corner.library}.lib"
+        text = read_library(path, corner)
+        try:
+            texts[path] = library(corner, [piece]) if text is None else merge(text, corner, cell, piece, str(path))
+        except LibraryError as err:
+            raise CharError(str(err)) from None
+
+    staged = []
+    try:
+        for path, text in texts.items():
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            with open(temporary, "w") as handle:
+                staged.append((temporary, path))
+                handle.write(text)
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    except OSError as err:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise CharError(f"cannot write {path}: {err}") from None
+    return list(texts)
 
 
 def main(argv=None):
@@ -178,8 +238,8 @@ def main(argv=None):
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--corner", default="typ,slow", help="comma-separated, of " + ", ".join(CORNERS))
     parser.add_argument("--out", default="build/char")
-    parser.add_argument("--lib", default=COMMITTED_LIB, help="folder for the Liberty files")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--lib", default=BUILT_LIB, help="folder of the Liberty files that the cell is merged into")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--netlist", help="a .subckt of the cell to characterise in place of the extracted layout")
     args = parser.parse_args(argv)
     names = args.corner.split(",")
@@ -188,20 +248,28 @@ def main(argv=None):
         parser.error(f"--corner takes each of {', '.join(CORNERS)} once, not {args.corner}")
     root = ROOT
     out = root / args.lib
-    # the committed Liberty is signed off against the extraction, so a study's netlist stays out of it
-    if args.netlist and out.resolve() == (root / COMMITTED_LIB).resolve():
-        parser.error("--netlist writes no Liberty into lib/; give --lib another folder")
+    # The committed Liberty is signed off against the extraction, and make views
+    # copies build/lib into it, so a study's netlist stays out of both.
+    if args.netlist and out.resolve() in ((root / COMMITTED_LIB).resolve(), (root / BUILT_LIB).resolve()):
+        parser.error(f"--netlist writes no Liberty into {COMMITTED_LIB}/ or {BUILT_LIB}/; give --lib another folder")
     command = f"python -m osmira.char {args.cell} --corner {args.corner}"
     if args.netlist:
         command += f" --netlist {args.netlist}"
+    corners = [CORNERS[name] for name in names]
+    folder = root / args.out / args.cell
     started = time.monotonic()
     try:
+        # a library that cannot take the cell stops the run before any simulation
+        writable(out)
+        for corner in corners:
+            read_library(out / f"{corner.library}.lib", corner)
+
         spec = CELLS[args.cell]
         if args.netlist:
             netlist = Path(args.netlist)
             port_order = netlist_ports(netlist, args.cell)
         else:
-            netlist, port_order = extract(args.cell, root)
+            netlist, port_order = extract(args.cell, folder / "extraction")
         missing = [pin for pin in (*spec.inputs, *spec.outputs, "VDD", "VSS") if pin not in port_order]
         if missing:
             raise CharError(f"{netlist} lacks ports {', '.join(missing)}")
@@ -213,22 +281,23 @@ def main(argv=None):
                 raise
             area = cell_area(args.cell, root / "build" / "lef")
         spec = dataclasses.replace(spec, area=area)
-        corners = [CORNERS[name] for name in names]
-        folder = root / args.out / args.cell
         jobs = write_decks(spec, port_order, netlist, corners, folder)
         results = characterise(spec, port_order, jobs, args.jobs, netlist.name)
+
+        pieces = []
+        for corner in corners:
+            tables, leakage = results[corner.name]
+            pieces.append((corner, fragment(spec, tables, leakage, command)))
+            (folder / f"{corner.name}.lib").write_text(pieces[-1][1])
+        written = write_libraries(out, args.cell, pieces)
     except (CharError, MeasureError, SearchError, AreaError, spice.SpiceError) as err:
         print(f"osmira.char: {err}", file=sys.stderr)
         print("osmira.char: no Liberty written", file=sys.stderr)
         return 1
-    out.mkdir(parents=True, exist_ok=True)
+    for path in written:
+        print(f"wrote {path}")
     for name in names:
-        corner = CORNERS[name]
-        tables, leakage = results[name]
-        (folder / f"{name}.lib").write_text(fragment(spec, tables, leakage, command))
-        (out / f"{corner.library}.lib").write_text(assemble(corner, root / args.out))
-        print(f"wrote {out / (corner.library + '.lib')}")
-        for pin, (share, where) in sorted(tables["dip"].items()):
+        for pin, (share, where) in sorted(results[name][0]["dip"].items()):
             print(f"{name}: {pin} moves by at most {share:.1%} of the supply while it should stand ({where})")
     print(f"{args.cell}: {len(jobs)} decks and {len(spec.constraints) * len(names)} constraint tables, "
           f"{time.monotonic() - started:.1f} s on {args.jobs} workers")

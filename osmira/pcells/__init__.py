@@ -81,6 +81,8 @@ def check_parameters(name, declaration, checks, parameters):
     known = {p.name: p.default for p in declaration().get_parameters()}
     values = dict(known)
     for key, value in parameters.items():
+        if not known:
+            raise ParameterError(f"{name} takes no parameters, but {key!r} was given")
         if key not in known:
             raise ParameterError(f"{name} has no parameter {key!r}; parameters: {', '.join(known)}")
         values[key] = checks[key](value)

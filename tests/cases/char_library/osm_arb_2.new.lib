@@ -1,0 +1,15 @@
+  /* osm_arb_2: python -m osmira.char osm_arb_2 --corner typ,slow */
+  cell (osm_arb_2) {
+    area : 29.03;
+    cell_leakage_power : 512.8;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.1;
+    }
+    pin (QB) {
+      direction : "output";
+      function : "B & !IQ";
+      max_capacitance : 0.1;
+    }
+  }
