@@ -73,25 +73,21 @@ def test_sheet_names_each_corner_where_the_worst_points_differ(tmp_path):
 
 
 # SECOND SIMULATION
-NETLIST = ROOT / "build" / "extracted" / "osm_pufsw_2.spice"
-
-
-def test_committed_worst_against_its_own_deck(tmp_path):
+def test_committed_worst_against_its_own_deck(tmp_path, netlist):
     # typ, at the committed report's worst point: A and B held high, C and C_N swap with straight ramps of
     # the worst slew (20 to 80%) and swap back, the worst load on each output; the deepest fall of each output
     # below VDD must agree with the report to a fifth
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert NETLIST.is_file(), "run signoff extract signoff/osmira.toml osm_pufsw_2"
     worst, _ = datasheet.hazard_report()
     point = worst["typ"]
     ramp = point["slew_ns"] / 0.6
-    ports, _ = spice.subckt(NETLIST.read_text(), "osm_pufsw_2")
+    ports, _ = spice.subckt(netlist.read_text(), "osm_pufsw_2")
     rise = f"0 0 0.3n 0 {0.3 + ramp:.5f}n 1.2 1.3n 1.2 {1.3 + ramp:.5f}n 0"
     fall = f"0 1.2 0.3n 1.2 {0.3 + ramp:.5f}n 0 1.3n 0 {1.3 + ramp:.5f}n 1.2"
     deck = "\n".join([
         "osm_pufsw_2 challenge swap with A and B high",
         ".lib cornerMOSlv.lib mos_tt",
-        f".include {NETLIST}",
+        f".include {netlist}",
         ".temp 25",
         "vvdd vdd 0 1.2",
         "vvss vss 0 0",

@@ -299,7 +299,6 @@ def test_missing_slice_report_fails(tmp_path, report):
 
 # ARBITER TIMING STATES
 ARB_TYP = ROOT / "lib" / "osmira_typ_1p20V_25C.lib"
-ARB_NETLIST = ROOT / "build" / "extracted" / "osm_arb_2.spice"
 
 
 def arbiter():
@@ -367,17 +366,17 @@ def test_arbiter_a_to_q_without_the_state_fails(tmp_path):
         datasheet.arb_2(lib_dir=tmp_path)
 
 
-def test_arbiter_a_to_q_fall_against_its_own_deck(tmp_path):
+def test_arbiter_a_to_q_fall_against_its_own_deck(tmp_path, extract):
     # A rises and falls with B held low, 96.6 ps slew (a 161 ps ramp, 20 to 80%), 6 fF on Q and QB, typ;
     # the clear's fall with B high is about 10% slower, so 2% tells the two apart
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert ARB_NETLIST.is_file(), "run signoff extract signoff/osmira.toml osm_arb_2"
-    ports, _ = spice.subckt(ARB_NETLIST.read_text(), "osm_arb_2")
+    netlist = extract("osm_arb_2")
+    ports, _ = spice.subckt(netlist.read_text(), "osm_arb_2")
     ramp = datasheet.SLEW_NS / 0.6
     deck = "\n".join([
         "osm_arb_2 A to Q with B low",
         ".lib cornerMOSlv.lib mos_tt",
-        f".include {ARB_NETLIST}",
+        f".include {netlist}",
         ".temp 25",
         "vvdd vdd 0 1.2",
         "vvss vss 0 0",

@@ -82,22 +82,18 @@ def test_report_with_the_first_slew_failing_says_none(tmp_path):
 
 
 # SECOND SIMULATION
-NETLIST = ROOT / "build" / "extracted" / "osm_pufsw_2.spice"
-
-
 @pytest.mark.parametrize("load_ff", [1, 100])
-def test_committed_limit_against_its_own_deck(tmp_path, load_ff):
+def test_committed_limit_against_its_own_deck(tmp_path, load_ff, netlist):
     # typ, A rising and falling by straight ramps of the committed limit's slew (20 to 80%), B high and C low,
     # so Y_A follows A: it must cross half the supply once each way and end at each rail, while Y_B stands high
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert NETLIST.is_file(), "run signoff extract signoff/osmira.toml osm_pufsw_2"
     ramp = datasheet.slew_limit_report()["limit"] / 0.6
-    ports, _ = spice.subckt(NETLIST.read_text(), "osm_pufsw_2")
+    ports, _ = spice.subckt(netlist.read_text(), "osm_pufsw_2")
     fall_at, stop = 0.1 + ramp + 2.0, 0.1 + 2 * ramp + 4.0
     deck = "\n".join([
         "osm_pufsw_2 A at the clean slew limit",
         ".lib cornerMOSlv.lib mos_tt",
-        f".include {NETLIST}",
+        f".include {netlist}",
         ".temp 25",
         "vvdd vdd 0 1.2",
         "vvss vss 0 0",
