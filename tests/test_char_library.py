@@ -112,7 +112,7 @@ def test_hand_written_group_is_found_and_its_neighbours_kept():
     end = text.index("} /* end of osm_pufsw_2 */") + 1
     merged = liberty.merge(text, TYP, "osm_pufsw_2", piece("osm_pufsw_2.new"), "hand.lib")
     assert merged == text[:start] + piece("osm_pufsw_2.new") + text[end:]
-    assert "/* cells drawn by hand */" in merged and "/* end of osm_pufsw_2 */" in merged
+    assert "/* a comment between groups, which the merge keeps */" in merged and "/* end of osm_pufsw_2 */" in merged
     assert [group.name for group in libread.parse(merged).all("cell")] == ["osm_pufsw_2", "osm_arb_2"]
 
 

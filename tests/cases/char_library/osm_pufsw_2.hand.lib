@@ -1,4 +1,4 @@
-  /* cells drawn by hand */
+  /* a comment between groups, which the merge keeps */
 
   cell ("osm_pufsw_2") { /* first */
     area : 32.6592;
