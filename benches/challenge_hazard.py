@@ -3,7 +3,6 @@
 python3 benches/challenge_hazard.py [--corner typ,slow] [--report reports/challenge_hazard.txt]
 """
 import argparse
-import hashlib
 import shlex
 import shutil
 import sys
@@ -91,15 +90,18 @@ def main(argv=None):
     except KeyError as err:
         print(f"challenge_hazard: no corner {err}", file=sys.stderr)
         return 2
-    try:
-        port_order = ports(NETLIST, spec.name)
-    except CharError as err:
-        print(f"challenge_hazard: {err}; run signoff extract signoff/osmira.toml osm_pufsw_2", file=sys.stderr)
-        return 2
-    digest = hashlib.sha256(NETLIST.read_bytes()).hexdigest()
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        shutil.copy(NETLIST, folder / NETLIST.name)
+        try:
+            digest = spice.snapshot(NETLIST, folder / NETLIST.name)
+            port_order = ports(folder / NETLIST.name, spec.name)
+        except OSError as err:
+            print(f"challenge_hazard: no extracted netlist {NETLIST} ({err.strerror}); "
+                  "run signoff extract signoff/osmira.toml osm_pufsw_2", file=sys.stderr)
+            return 2
+        except CharError as err:
+            print(f"challenge_hazard: {err}; run signoff extract signoff/osmira.toml osm_pufsw_2", file=sys.stderr)
+            return 2
         shutil.copy(spice.spiceinit(), folder / ".spiceinit")
         try:
             with ThreadPoolExecutor(WORKERS) as pool:

@@ -4,7 +4,6 @@ python3 benches/puf_chain.py [--corner typ,slow] [--netlist build/extracted/osm_
 python3 benches/puf_chain.py --post      (signoff's post of bench puf_chain)
 """
 import argparse
-import hashlib
 import importlib.util
 import math
 import os
@@ -108,15 +107,11 @@ def worst(figures, names=SKEWS):
 
 def snapshot(paths, folder):
     """(copies in folder, sha256 of each) of the netlists, each read once."""
-    copies, digests = [], []
-    for index, path in enumerate(paths):
-        try:
-            data = Path(path).read_bytes()
-        except OSError:
-            raise BenchError(f"no netlist {path}; run signoff extract signoff/osmira.toml osm_puf8") from None
-        copies.append(Path(folder) / f"netlist{index}.spice")
-        copies[-1].write_bytes(data)
-        digests.append(hashlib.sha256(data).hexdigest())
+    copies = [Path(folder) / f"netlist{index}.spice" for index in range(len(paths))]
+    try:
+        digests = [spice.snapshot(path, copy) for path, copy in zip(paths, copies)]
+    except OSError as err:
+        raise BenchError(f"no netlist {err.filename}; run signoff extract signoff/osmira.toml osm_puf8") from None
     return copies, digests
 
 

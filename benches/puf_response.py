@@ -4,7 +4,6 @@ python3 benches/puf_response.py [--samples 30] [--netlist build/extracted/osm_pu
                                  [--work FOLDER]
 """
 import argparse
-import hashlib
 import itertools
 import math
 import os
@@ -228,12 +227,8 @@ def measure(samples, paths, kit_root, folder=None):
     chosen = challenges()
     seeds = list(range(FIRST_SEED, FIRST_SEED + samples))
     folder = run_folder(folder)
-    copies, digests = [], []
-    for index, path in enumerate(paths):
-        data = Path(path).read_bytes()
-        copies.append(folder / f"netlist{index}.spice")
-        copies[-1].write_bytes(data)
-        digests.append(hashlib.sha256(data).hexdigest())
+    copies = [folder / f"netlist{index}.spice" for index in range(len(paths))]
+    digests = [spice.snapshot(path, copy) for path, copy in zip(paths, copies)]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda seed: run_sample(seed, chosen, copies, kit_root, folder), seeds))
     return chosen, seeds, results, digests, folder

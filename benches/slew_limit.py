@@ -3,7 +3,6 @@
 python3 benches/slew_limit.py [--corner typ,slow] [--slews 0.6408,0.8,0.9,1.0,1.263] [--report reports/slew_limit.txt]
 """
 import argparse
-import hashlib
 import shlex
 import shutil
 import sys
@@ -90,15 +89,18 @@ def main(argv=None):
         print(f"slew_limit: cannot read --slews or --corner: {err}", file=sys.stderr)
         return 2
     spec = CELLS["osm_pufsw_2"]
-    try:
-        port_order = ports(NETLIST, spec.name)
-    except CharError as err:
-        print(f"slew_limit: {err}; run signoff extract signoff/osmira.toml osm_pufsw_2", file=sys.stderr)
-        return 2
-    digest = hashlib.sha256(NETLIST.read_bytes()).hexdigest()
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        shutil.copy(NETLIST, folder / NETLIST.name)
+        try:
+            digest = spice.snapshot(NETLIST, folder / NETLIST.name)
+            port_order = ports(folder / NETLIST.name, spec.name)
+        except OSError as err:
+            print(f"slew_limit: no extracted netlist {NETLIST} ({err.strerror}); "
+                  "run signoff extract signoff/osmira.toml osm_pufsw_2", file=sys.stderr)
+            return 2
+        except CharError as err:
+            print(f"slew_limit: {err}; run signoff extract signoff/osmira.toml osm_pufsw_2", file=sys.stderr)
+            return 2
         shutil.copy(spice.spiceinit(), folder / ".spiceinit")
         jobs = [(case, corner) for corner in corners for case in spec.cases]
         try:

@@ -9,7 +9,7 @@ It extracts the cell into build/char/CELL/extraction/ (``signoff extract`` with 
 
 Each corner's fragment is then merged into that corner's library in the ``--lib`` folder, build/lib by default (osmira_typ_1p20V_25C.lib and osmira_slow_1p08V_125C.lib). The cell's group, with the comment line above it that names the command, is replaced where it stands, and a cell that the library does not hold yet goes in before the first cell that follows it in the table of ``osmira.char``. The header and every other cell stay byte for byte, and a folder with no library starts a new one. ``make char`` runs every cell in turn into build/lib, and ``make views`` commits the result, then rebuilds the Verilog models, whose specify delays are read from the typical Liberty, and the datasheets (``python -m osmira.datasheet CELL``). signoff's ``rebuilt`` check holds the committed Liberty and datasheets to a fresh build in every CI run.
 
-Before any simulation, and again before writing, the command reads every library it is to write and stops with an ``osmira.char:`` message and exit status 1 if one cannot be read, does not parse, holds a cell twice, or has a header (library name, operating conditions, units, thresholds or templates) that differs from what the corner writes. A folder that cannot be written stops it in the same way. The new texts are staged beside their files and only then moved over them, so a failure writes no library of any corner. A library with an older header must be removed, or its header brought up to date, before the cell can be merged into it.
+Before any simulation, and again before writing, the command reads every library it is to write and stops with an ``osmira.char:`` message and exit status 1 if one cannot be read, does not parse, holds a cell twice, or has a header (library name, operating conditions, units, thresholds or templates) that differs from what the corner writes. A folder that cannot be written stops it in the same way. The new texts are written into a scratch folder beside the libraries and then moved over them, and a move that fails puts back the libraries already replaced (``osmira.files.write_all``, which ``osmira.cell``, ``osmira.datasheet`` and ``osmira.figures`` use too), so a failure writes no library of any corner. A library with an older header must be removed, or its header brought up to date, before the cell can be merged into it.
 
 Corners
 -------

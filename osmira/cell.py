@@ -1,9 +1,5 @@
 import argparse
-import contextlib
-import os
-import shutil
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -12,6 +8,7 @@ from . import ROOT, lef, libread, pcells, verilog
 from .circuits import arb as arb_circuit
 from .circuits import puf8 as puf8_circuit
 from .circuits import pufsw as pufsw_circuit
+from .files import write_all
 
 # specify delays come from the committed typical Liberty
 TIMING_LIBERTY = ROOT / "lib" / "osmira_typ_1p20V_25C.lib"
@@ -123,65 +120,6 @@ def library_views(out):
     return {"lef/osmira.lef": lef.library(LIBRARY_COMMAND, macros)}
 
 
-def write(out, views):
-    """Write views {path under out: text or KLayout layout}, all of them or none.
-
-    Every view goes to a scratch folder inside out first, so that the moves
-    into place stay on one filesystem. A file that is replaced keeps a hard
-    link in the scratch folder until the end: on a failure it is put back,
-    and the folders this run made are removed with the scratch folder.
-    """
-    made, kept, placed = [], [], []
-    scratch = None
-    try:
-        for folder in reversed([out, *out.parents]):
-            if not folder.is_dir():
-                folder.mkdir()
-                made.append(folder)
-        scratch = Path(tempfile.mkdtemp(prefix=".osmira.cell-", dir=out))
-
-        # SCRATCH
-        for path, view in views.items():
-            staged = scratch / "new" / path
-            staged.parent.mkdir(parents=True, exist_ok=True)
-            if isinstance(view, str):
-                staged.write_text(view)
-            else:
-                view.write(str(staged))
-
-        # FOLDERS
-        for path in views:
-            for part in reversed(Path(path).parents[:-1]):
-                if not (out / part).is_dir():
-                    (out / part).mkdir()
-                    made.append(out / part)
-
-        # MOVES
-        for path in views:
-            target = out / path
-            if target.is_file():
-                old = scratch / "old" / path
-                old.parent.mkdir(parents=True, exist_ok=True)
-                os.link(target, old)
-                kept.append(path)
-            os.replace(scratch / "new" / path, target)
-            placed.append(path)
-    except BaseException:
-        for path in reversed(placed):
-            with contextlib.suppress(OSError):
-                if path in kept:
-                    os.replace(scratch / "old" / path, out / path)
-                else:
-                    (out / path).unlink()
-        if scratch:
-            shutil.rmtree(scratch, ignore_errors=True)
-        for folder in reversed(made):
-            with contextlib.suppress(OSError):
-                folder.rmdir()
-        raise
-    shutil.rmtree(scratch, ignore_errors=True)
-
-
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python -m osmira.cell", usage=USAGE, allow_abbrev=False)
     parser.add_argument("--out", required=True)
@@ -223,7 +161,7 @@ def main(argv=None):
         return 2
 
     try:
-        write(out, written)
+        write_all(out, written)
     except (OSError, RuntimeError) as err:
         # KLayout reports a GDS it can't write as a RuntimeError
         reason = getattr(err, "strerror", None) or err

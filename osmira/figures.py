@@ -8,6 +8,7 @@ from xml.sax.saxutils import escape
 
 from . import ROOT
 from .datasheet import KIT_CORNERS, RESOLUTION_REPORT, DatasheetError, resolution_report
+from .files import write_all
 from .rules import LAYER_PROPERTIES, TABLE, RuleError, kit_root, load
 
 
@@ -355,10 +356,9 @@ def resolution_svg(report=RESOLUTION_REPORT):
 def write(out, name, text):
     out = Path(out)
     try:
-        out.mkdir(parents=True, exist_ok=True)
-        (out / name).write_text(text)
+        write_all(out, {name: text})
     except OSError as err:
-        raise FigureError(f"cannot write {out / name}: {err.strerror}") from None
+        raise FigureError(f"cannot write {out / name}: {err.strerror or err}") from None
     return out / name
 
 

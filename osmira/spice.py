@@ -1,3 +1,4 @@
+import hashlib
 import math
 import os
 import re
@@ -24,6 +25,14 @@ def spiceinit():
     if not path.is_file():
         raise SpiceError(f"{path} not found")
     return path
+
+
+def snapshot(path, target):
+    """Copy a netlist to target, reading it once, and return its sha256. A run that simulates the copy
+    cannot mix two extractions when a new one lands meanwhile."""
+    data = Path(path).read_bytes()
+    Path(target).write_bytes(data)
+    return hashlib.sha256(data).hexdigest()
 
 
 def place_spiceinit(folder):

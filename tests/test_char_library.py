@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from osmira import ROOT, libread
+from osmira import ROOT, files, libread
 import osmira.char.__main__ as char
 from osmira.char import CELLS, CORNERS, liberty
 
@@ -250,18 +250,24 @@ def test_read_only_folder_fails(fake, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("blocked", [TYP, SLOW])
-def test_failed_staging_of_one_corner_writes_neither(fake, tmp_path, capsys, blocked):
-    # a folder where the staged file would go makes its open fail after the other corner is staged
+def test_failed_move_of_one_corner_writes_neither(fake, tmp_path, capsys, monkeypatch, blocked):
+    # the libraries are moved in typ first; a failure on slow must put typ's old file back
     lib = tmp_path / "lib"
     for corner in (TYP, SLOW):
         write_library(lib, corner, ["osm_pufsw_2", "osm_arb_2"])
     before = snapshot(lib)
-    staging = lib / f".{blocked.library}.lib.{os.getpid()}.tmp"
-    staging.mkdir()
+    replace = files.os.replace
+
+    def failing(source, target):
+        if Path(target) == lib_path(lib, blocked):
+            raise OSError(28, "No space left on device")
+        replace(source, target)
+
+    monkeypatch.setattr(files.os, "replace", failing)
     assert run(fake, "osm_arb_2", lib) == 1
-    assert f"cannot write {lib_path(lib, blocked)}" in capsys.readouterr().err
+    assert f"cannot write the libraries in {lib}" in capsys.readouterr().err
     assert snapshot(lib) == before
-    assert sorted(path.name for path in lib.iterdir()) == sorted([staging.name, *before])
+    assert sorted(path.name for path in lib.iterdir()) == sorted(before)
 
 
 # OPTIONS

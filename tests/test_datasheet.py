@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from osmira import ROOT, datasheet, libread, spice, verilog
+from osmira import ROOT, datasheet, files, libread, spice, verilog
 from osmira.rules import kit_root
 
 KIT_TYP = kit_root() / datasheet.KIT_LIBERTY.format(corner="typ_1p20V_25C")
@@ -531,7 +531,7 @@ def test_failed_write_leaves_the_old_sheet(tmp_path, monkeypatch, capsys):
     def refuse(source, target):
         raise OSError(28, "No space left on device")
 
-    monkeypatch.setattr(datasheet.os, "replace", refuse)
+    monkeypatch.setattr(files.os, "replace", refuse)
     assert datasheet.main(["osm_pufsw_2", "--out", str(tmp_path)]) == 1
     assert "osmira.datasheet: cannot write" in capsys.readouterr().err
     assert [path.name for path in tmp_path.iterdir()] == ["osm_pufsw_2.rst"]

@@ -1,3 +1,5 @@
+import hashlib
+
 import pytest
 
 from osmira import spice
@@ -86,3 +88,18 @@ def test_deck_circuit_stops_at_the_control_block():
 def test_deck_circuit_needs_one_control_block(text):
     with pytest.raises(spice.SpiceError, match="one .control block"):
         spice.deck_circuit(text, "t")
+
+
+# SNAPSHOT
+def test_snapshot_copies_and_names_the_bytes_it_read(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_bytes(b".subckt c a b\n.ends\n")
+    digest = spice.snapshot(source, tmp_path / "copy.spice")
+    assert (tmp_path / "copy.spice").read_bytes() == source.read_bytes()
+    assert digest == hashlib.sha256(b".subckt c a b\n.ends\n").hexdigest()
+
+
+def test_snapshot_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        spice.snapshot(tmp_path / "none.spice", tmp_path / "copy.spice")
+    assert not (tmp_path / "copy.spice").exists()

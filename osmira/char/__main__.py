@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .. import ROOT, spice
 from ..area import AreaError, cell_area
+from ..files import write_all
 from . import CELLS, CORNERS, SETTLED
 from .constraints import SearchError, constraint_table
 from .decks import case_deck, leakage_deck, points
@@ -217,19 +218,10 @@ def write_libraries(folder, cell, pieces):
         except LibraryError as err:
             raise CharError(str(err)) from None
 
-    staged = []
     try:
-        for path, text in texts.items():
-            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-            with open(temporary, "w") as handle:
-                staged.append((temporary, path))
-                handle.write(text)
-        for temporary, path in staged:
-            os.replace(temporary, path)
+        write_all(folder, {path.name: text for path, text in texts.items()})
     except OSError as err:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise CharError(f"cannot write {path}: {err}") from None
+        raise CharError(f"cannot write the libraries in {folder}: {err}") from None
     return list(texts)
 
 
