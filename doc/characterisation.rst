@@ -38,7 +38,7 @@ Decks
 
 A case is one input change with every other input held: the toggled pin rises and then falls, so one transient gives both output edges. A case sweeps the 5 by 5 grid of input slew and output load with ``alterparam`` and ``reset``, one transient a point, and writes each point's waveforms with ``wrdata``. The input is a straight ramp, 20 to 80% in the stated slew, as signoff drives it. Every output carries the same load, as in signoff's runs.
 
-osm_pufsw_2 has eleven cases at each corner:
+osm_pufsw_2 has eleven cases at each corner, and ten settled runs (Settled runs, below):
 
 - A rising with C low and with C high, each with B low and with B high (four cases), and the same for B.
 - C rising while C_N falls, with A low and B high, and with A high and B low. Both outputs switch. These two cases give the arcs of C and of C_N with their ``when`` conditions.
@@ -47,6 +47,37 @@ osm_pufsw_2 has eleven cases at each corner:
 C may change while A and B are high. Both outputs should then stand high, and ``python3 benches/challenge_hazard.py`` runs that case over the grid and writes reports/challenge_hazard.txt: the largest dip is 0.24% of the supply at typ and 0.30% at slow, both at 18.6 ps and 1 fF. The ratioed rail that osm_pufsw_2 had before the rail study dipped 39% at 96.6 ps and pulsed fully from 329.4 ps, because its tree lost to the precharge during the crossover. The static rail has no precharge to lose to. The PUF still changes its challenge only while the chain is low.
 
 A case's delay and slew tables are those of its slowest side state at each point, as signoff expects of an arc with no ``when``. Energy is the mean of the side states. A leakage deck takes the operating point of all legal states at once, one instance and supply each.
+
+Settled runs
+~~~~~~~~~~~~
+
+In a case's own deck the second edge follows a window at the other level, 0.48 to 5.97 ns long at typ and 0.74 to 8.91 ns at slow. A node that floats at the first level keeps the charge that the window gave it, where from the operating point it has leaked away. With A low, B high and C high, the node between the C_N device and the A device of rail A's idle branch floats; when C falls, N_A must charge it as it rises. In the case C_a0_b1 it still held the charge of the C-low window, and Y_A's fall from C read 114.6 ps at typ (18.6 ps, 1 fF), where the cell that has stood with C high takes 129.0 ps (table below). Y_B with A high and B low is the mirror image.
+
+Every case that times both edges from the operating point of its held inputs therefore also runs the other way round (``osmira.char.runs``): the toggled pins start at their second level, and one window gives the second edge from that operating point. The delay and slew tables take the slower of the two histories at each point, as they take the slower side state. Energy, pin capacitance and leakage come from the case's own deck. osm_pufsw_2 has ten such runs and osm_arb_2 two (A_b0 and B_a0); the arbiter's cases that start from a stored state, or time no edge, have none. The settled runs add 20 decks to osm_pufsw_2's 24 at both corners and 4 to osm_arb_2's.
+
+``python3 benches/pufsw_settled.py`` times every C and C_N edge of osm_pufsw_2, at both corners and every grid point, from the operating point with C at the level before the edge, and compares delay and transition with the committed Liberty. Its figure, miss, is the largest of \|table − cell\| / max(5% of the cell, 2 ps); signoff runs it as the bench pufsw_settled, and the project's spec row pufsw_settled (signoff/osmira.toml) holds it to at most 1. signoff's arcs check times one grid point of each table, every transient from its own operating point; on this Liberty its figures for the C and C_N falls of osm_pufsw_2 lie within 0.2% of the tables (``signoff run signoff/osmira.toml``). tests/test_pufsw_settled.py checks at one point at slow that the operating point stands for a long-held C: a transient that holds C high for 100 us before it falls gives the same edge within 1%, and one that holds it for 0.5 ns gives the fresh node's edge, more than 5% faster.
+
+.. list-table:: ``python3 benches/pufsw_settled.py --corner typ,slow``, 18.6 ps and 1 fF, Y_A falling from C with A low and B high
+   :header-rows: 1
+
+   * - corner
+     - settled cell (ps)
+     - table before the settled runs (ps)
+     - table now (ps)
+     - miss of all C and C_N tables, before
+     - miss, now
+   * - typ
+     - 129.04
+     - 114.58
+     - 129.03
+     - 2.24
+     - 0.00
+   * - slow
+     - 206.39
+     - 182.57
+     - 206.39
+     - 2.31
+     - 0.00
 
 Grid and input slew limit
 -------------------------
@@ -288,7 +319,7 @@ C's own energy does not agree as well. With A and B low, our table gives 0.75 fJ
 Time
 ----
 
-The ``char`` step of ``make test`` prints its time. ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 24 decks in 58.3 s on 8 workers for the static rail (51 s for the ratioed one in the ``char`` step of ``bash .ci/run``), and the ratioed rail's in 169.1 s with ``--jobs 2``, as a 2-core CI machine would run it. Measuring the 550 waveforms takes about 5 s of that. The Liberty written with 2 workers was identical to the committed one.
+The ``char`` step of ``make test`` prints its time. With the settled runs, ``make char`` ran osm_pufsw_2's 44 decks in 66.8 s and osm_arb_2's 18 decks and 4 constraint tables in 101.9 s on 8 workers. Before them, ``python -m osmira.char osm_pufsw_2 --corner typ,slow`` ran its 24 decks in 58.3 s on 8 workers for the static rail (51 s for the ratioed one in the ``char`` step of ``bash .ci/run``), and the ratioed rail's in 169.1 s with ``--jobs 2``, as a 2-core CI machine would run it. Measuring the 550 waveforms takes about 5 s of that. The Liberty written with 2 workers was identical to the committed one.
 
 ``python -m osmira.char osm_arb_2 --corner typ,slow --jobs 2`` ran its 14 decks and 4 constraint tables in 339.3 s on the extracted cell. The searches took 388 trials, 91 for each typical table and 103 for each slow one, at 0.5 to 1.5 s a trial, and they take most of the time because each trial is a run of its own that waits for the one before. A run of osm_pufsw_2 with ``--jobs 2`` on the same machine, which other work shared, took 251.2 s, and its tables were identical to the committed ones.
 

@@ -278,3 +278,7 @@ The PUF's cells and slice were tried as a new user would try them, from a fresh 
      - Tests that extract wrote into the shared build/, and puf_chain's post read build/extracted while a concurrent run could rewrite it.
      - Tests extract into a temporary folder, the post extracts into its own run folder, routed_race, arb_resolution, rail_energy, puf_chain and puf8_energy simulate copies in run folders of their own, puf_response makes a new work folder each run, and ``make energy`` and ``make race`` extract into build/energy and build/race. hold_ratio, pufsw_balance and pufsw_chain, run by hand, still include build/extracted in their decks.
      - tests/test_puf_chain.py, tests/test_routed_race.py, tests/test_puf_response.py and the fixtures of tests/conftest.py.
+   * - 7
+     - osm_pufsw_2's C fall tables (Y_A when !A&B, Y_B when A&!B) held a charged stack node; settled, the cell is 11% slower.
+     - Cases also run from the other operating point; tables keep the slower history.
+     - spec row pufsw_settled; tests/test_pufsw_settled.py.

@@ -4,11 +4,11 @@ import sys
 import pytest
 
 from osmira import ROOT, libread
-from osmira.char import CELLS, CONSTRAINT_SLEWS_NS, CORNERS, LOADS_PF, SLEWS_NS, Arc, liberty
+from osmira.char import CELLS, CONSTRAINT_SLEWS_NS, CORNERS, LOADS_PF, SLEWS_NS, Arc, liberty, runs
 from osmira.char import __main__ as char
 from osmira.char import measure
 from osmira.char.decks import case_deck, leakage_deck, points, ramp_ns
-from osmira.char.tables import measure_point
+from osmira.char.tables import collect, measure_point
 
 NAMES = ["v(a)", "v(y)", "i(vvdd)"]
 VDD = 1.2
@@ -341,6 +341,87 @@ def test_latch_opening_that_stays_shut_fails():
             for k in range(int((start + 2 * window + ramp) / 1e-12))]
     with pytest.raises(measure.MeasureError, match="never rises"):
         measure_point(spec, case, corner, point, wave_text(rows, ["v(b)", "v(q)", "v(qb)", "i(vvdd)", "i(vb)"]))
+
+
+
+# SETTLED RUNS
+
+def test_every_case_timed_on_both_edges_has_a_settled_run():
+    spec = CELLS["osm_pufsw_2"]
+    extra = {case.name: case for case in runs(spec) if case.settled}
+    assert set(extra) == {f"{case.name}_settled" for case in spec.cases if case.arcs}
+    run = extra["C_a0_b1_settled"]
+    assert (run.toggled, run.inverse, run.measured, run.energy, run.quiet) == (("C_N",), ("C",), (0,), (), "")
+    # the arbiter's cases from a stored state, or with no edge timed, have none
+    assert {case.name for case in runs(CELLS["osm_arb_2"]) if case.settled} == {"A_b0_settled", "B_a0_settled"}
+
+
+def settled_case():
+    return next(case for case in runs(CELLS["osm_pufsw_2"]) if case.name == "C_a0_b1_settled")
+
+
+def test_settled_deck_starts_at_the_other_level_and_runs_one_window():
+    corner = CORNERS["typ"]
+    text = case_deck(CELLS["osm_pufsw_2"], "A B C C_N Y_A Y_B VDD VSS".split(), settled_case(), corner, "n.spice")
+    assert "vc c 0 pwl(0 {vdd} " in text and "vc_n c_n 0 pwl(0 0 " in text
+    _, slew, load, start, window = points(corner)[0]
+    step = max(1e-3, 2 * window / 1000)
+    assert f"tran 1.0p {start + window + step:.6g}n 0 {step:.6g}n" in text
+
+
+def test_settled_point_gives_the_timing_of_its_edge_only():
+    # C falls and C_N rises with A low and B high: Y_A falls and Y_B rises 120 ps after the middle of the ramp
+    spec, case, corner = CELLS["osm_pufsw_2"], settled_case(), CORNERS["typ"]
+    point = points(corner)[0]
+    start, window, ramp = point[3] * 1e-9, point[4] * 1e-9, ramp_ns(point[1]) * 1e-9
+    names = ["v(c_n)", "v(c)", "v(y_a)", "v(y_b)", "i(vvdd)", "i(vc_n)", "i(vc)"]
+    rows = []
+    for step in range(int((start + window) / 1e-12) + 2):
+        t = step * 1e-12
+        c_n = edges(t, (start,), ramp)
+        y_b = edges(t, (start + ramp / 2 + 0.11e-9,), 0.02e-9)
+        rows.append((t, c_n * 1.2, (1 - c_n) * 1.2, (1 - y_b) * 1.2, y_b * 1.2, -1e-9, 0.0, 0.0))
+    found = measure_point(spec, case, corner, point, wave_text(rows, names))
+    assert {(arc.output, arc.related, rising) for arc, rising in found["timing"]} == {
+        ("Y_A", "C", 0), ("Y_A", "C_N", 0), ("Y_B", "C", 1), ("Y_B", "C_N", 1)}
+    for delay, _ in found["timing"].values():
+        assert delay == pytest.approx(0.12e-9, abs=1e-12)
+    assert found["energy"] == {} and found["charge"] == {}
+
+
+def measured_rows(spec, corner, fresh, settled):
+    """Rows of every run at every point: each arc's fall at fresh s in the case and at settled s in its
+    settled run, every other edge at 50 ps; a charge on each toggled pin."""
+    found = {}
+    for case in runs(spec):
+        timing, charge = {}, {}
+        for arc in case.arcs:
+            for rising in arc.edges:
+                if rising == 0:
+                    timing[arc, rising] = (settled if case.settled else fresh, 30e-12)
+                elif not case.settled:
+                    timing[arc, rising] = (50e-12, 30e-12)
+        if not case.settled:
+            charge = {(pin, rises): 4e-15 * corner.vdd for pin in (*case.toggled, *case.inverse) for rises in (0, 1)}
+        found[case.name] = [{"timing": timing, "energy": {}, "charge": charge, "dip": {}} for _ in points(corner)]
+    return found
+
+
+@pytest.mark.parametrize("fresh, settled", [(100e-12, 120e-12), (120e-12, 100e-12)])
+def test_tables_take_the_slower_history_in_both_orders(fresh, settled):
+    spec, corner = CELLS["osm_pufsw_2"], CORNERS["typ"]
+    tables = collect(spec, corner, measured_rows(spec, corner, fresh, settled))
+    arc = Arc("Y_A", "C", "positive_unate", "!A&B")
+    delays, _ = tables["timing"][arc, 0]
+    assert delays[0][0] == pytest.approx(max(fresh, settled))
+
+
+def test_tables_without_a_settled_run_fail():
+    spec, corner = CELLS["osm_pufsw_2"], CORNERS["typ"]
+    rows = measured_rows(spec, corner, 100e-12, 120e-12)
+    del rows["C_a0_b1_settled"]
+    with pytest.raises(measure.MeasureError, match="C_a0_b1_settled"):
+        collect(spec, corner, rows)
 
 
 # LATCH LEAKAGE

@@ -196,3 +196,28 @@ def test_table_with_the_fresh_node_is_caught(slow_point):
     compared = settled.compare({"slow": library}, [("slow", NOT_A, rows)])
     planted = [share for share, row in compared if row[2:6] == ("Y_A", "C", 0, "delay")]
     assert len(planted) == 1 and planted[0] > 1
+
+
+def test_committed_library_holds_at_the_point(slow_point):
+    folder, port_order, rows = slow_point
+    library = settled.tables(ROOT / "lib" / f"{SLOW.library}.lib", "slow")
+    share, row = settled.worst(settled.compare({"slow": library}, [("slow", NOT_A, rows)]))
+    assert share <= 1, row
+
+
+# REPORT
+
+def entry(share, slew, kind="delay"):
+    return (share, ("typ", "!A&B", "Y_A", "C", 0, kind, slew, 0.001, 100e-12 * (1 + share / 20), 100e-12))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_gives_each_table_its_worst_point(order):
+    compared = [entry(0.2, 0.0186), entry(1.5, 0.174), entry(0.1, 0.0186, "transition")][::order]
+    text = settled.report(compared, "python3 benches/pufsw_settled.py", "0" * 64, ROOT / "n.spice", ROOT / "lib")
+    rows = [line for line in text.splitlines() if line.startswith("typ ")]
+    assert len(rows) == 2
+    delay = next(line for line in rows if " delay " in line).split()
+    assert (delay[6], delay[-1]) == ("0.174", "1.50")
+    assert "# typ: miss 1.50, delay of Y_A fall from C when !A&B, 0.174 ns" in text
+    assert "on n.spice " in text and "against lib/" in text

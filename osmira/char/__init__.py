@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 # GRID
 # Slews are the kit's first five index points, and max_transition stops at
@@ -76,10 +76,30 @@ class Case:
     quiet: str = ""            # when no output switches: the when of the toggled pin's own power
     start: tuple = ()          # (inner node, level) pairs that set a stored state before the first edge
     measured: tuple = (0, 1)   # windows whose edges give the arcs; every output stands in the others
+    settled: bool = False      # one window from the operating point, which gives timing only
 
     @property
     def switching(self):
         return sorted({arc.output for arc in self.arcs})
+
+
+def settled(case):
+    """The case run the other way round, for its second edge alone.
+
+    In the case's own deck the second edge follows a window at the other
+    level, and a stack node that floats at the first level keeps the charge
+    that the window gave it. From the operating point the node has leaked to
+    where it settles, which can make the same edge slower.
+    """
+    return replace(case, name=f"{case.name}_settled", toggled=case.inverse, inverse=case.toggled,
+                   energy=(), quiet="", measured=(0,), settled=True)
+
+
+def runs(cell):
+    """The cell's cases, and the settled run of each case that is timed on both
+    edges from an operating point of its inputs alone."""
+    return cell.cases + tuple(settled(case) for case in cell.cases
+                              if case.arcs and case.measured == (0, 1) and not case.start)
 
 
 @dataclass(frozen=True)

@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import ROOT, spice
 from ..area import AreaError, cell_area
 from ..files import write_all
-from . import CELLS, CORNERS, SETTLED
+from . import CELLS, CORNERS, SETTLED, runs
 from .constraints import SearchError, constraint_table
 from .decks import case_deck, leakage_deck, points
 from .liberty import LibraryError, check, fragment, library, merge
@@ -92,7 +92,7 @@ def write_decks(spec, port_order, netlist, corners, folder):
     shutil.copy(spice.spiceinit(), folder / ".spiceinit")
     jobs = []
     for corner in corners:
-        for case in spec.cases:
+        for case in runs(spec):
             path = folder / f"{case.name}.{corner.name}.sp"
             path.write_text(case_deck(spec, port_order, case, corner, netlist.name))
             jobs.append((corner, case, path))

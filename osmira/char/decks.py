@@ -78,8 +78,8 @@ def case_deck(cell, ports, case, corner, netlist_name, grid=None):
         lines.append(f".ic {inner('xdut', case.start, corner.vdd)}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     for index, slew, load, start, window in grid or points(corner):
-        stop = start + 2 * window + ramp_ns(slew)
         step = max(FINE_STEP_PS * 1e-3, 2 * window / STEPS_A_WINDOW)
+        stop = start + window + step if case.settled else start + 2 * window + ramp_ns(slew)
         lines += [
             f"alterparam ramp={ramp_ns(slew):.6g}n",
             f"alterparam t0={start:.6g}n",

@@ -1,6 +1,6 @@
 from collections import defaultdict
 
-from . import DELAY_LEVEL, LOADS_PF, SLEWS_NS
+from . import DELAY_LEVEL, LOADS_PF, SLEWS_NS, runs
 from .decks import points
 from .measure import MeasureError, charge, crossing, dip, edge, energy, read_wrdata, slowest
 
@@ -20,7 +20,7 @@ def measure_point(cell, case, corner, point, text):
     start, window, load = start * 1e-9, window * 1e-9, load * 1e-12
     found = {"timing": {}, "energy": {}, "charge": {}, "dip": {}}
     windows = ((0, start, start + window), (1, start + window, start + 2 * window))
-    for number, low, high in windows:
+    for number, low, high in windows[:1] if case.settled else windows:
         toggled_rises = number == 0
         outputs = {}
         for arc in case.arcs if number in case.measured else ():
@@ -43,7 +43,7 @@ def measure_point(cell, case, corner, point, text):
         if case.quiet and not outputs:
             for pin in case.toggled:
                 found["energy"][pin, None, case.quiet, int(toggled_rises)] = drawn
-        for pin in (*case.toggled, *case.inverse):
+        for pin in () if case.settled else (*case.toggled, *case.inverse):
             rises = toggled_rises if pin in case.toggled else not toggled_rises
             found["charge"][pin, int(rises)] = abs(charge(waves, f"i(v{pin.lower()})", low, high))
     return found
@@ -52,16 +52,16 @@ def measure_point(cell, case, corner, point, text):
 def collect(cell, corner, measured):
     """Liberty tables from {case name: [per-point dicts in grid order]}.
 
-    Delay and slew take the slowest side state at each point, energy the mean
-    of the side states, pin capacitance the mean at the lightest load and the
-    two fastest slews.
+    Delay and slew take the slowest side state and history at each point,
+    energy the mean of the side states, pin capacitance the mean at the
+    lightest load and the two fastest slews.
     """
     grid = points(corner)
     tables_dip = {}
     timing = defaultdict(lambda: defaultdict(list))
     power = defaultdict(lambda: defaultdict(list))
     charges = defaultdict(list)
-    for case in cell.cases:
+    for case in runs(cell):
         rows = measured.get(case.name)
         if rows is None or len(rows) != len(grid):
             raise MeasureError(f"{case.name} {corner.name}: {0 if rows is None else len(rows)} points, not {len(grid)}")

@@ -62,7 +62,7 @@ make test
 
 Both create the virtual environment .venv with the package and pytest on first use. Each step prints its wall time. `bash .ci/run` is what CI runs: it installs the Debian packages and then runs `make test`.
 
-Sign-off runs five of our benches: benches/hold_ratio.py (the node of a held rail over every process corner at -40 and 125 C), benches/pufsw_balance.sp (rail and path balance of one stage), benches/arb_race.sp (decisions of osm_arb_2 at 0.5 ps of skew), benches/arb_offset.sp (the skew at which its outputs swap) and benches/puf_chain.sp (the arrival difference at the slice's arbiter, over mismatch too, with the routed chain of the demo block printed beside it by benches/puf_chain.py). The studies below run outside sign-off, each covered by the unit tests:
+Sign-off runs six of our benches: benches/hold_ratio.py (the node of a held rail over every process corner at -40 and 125 C), benches/pufsw_settled.py (every C and C_N edge of osm_pufsw_2 from its settled operating point against the committed Liberty, held by the project's own row pufsw_settled in signoff/osmira.toml; with --report it writes reports/pufsw_settled.txt), benches/pufsw_balance.sp (rail and path balance of one stage), benches/arb_race.sp (decisions of osm_arb_2 at 0.5 ps of skew), benches/arb_offset.sp (the skew at which its outputs swap) and benches/puf_chain.sp (the arrival difference at the slice's arbiter, over mismatch too, with the routed chain of the demo block printed beside it by benches/puf_chain.py). The studies below run outside sign-off, each covered by the unit tests:
 
 | command | what it prints |
 | --- | --- |
